@@ -1,0 +1,61 @@
+# Build products for the simulations, all under build/
+
+IVERILOG ?= iverilog
+VVP      ?= vvp
+NGSPICE_LIB ?= $(abspath $(dir $(shell command -v ngspice))../lib/ngspice)
+
+SEQUENCER_RTL = rtl/sequencer.sv rtl/sequencer_cosim.sv
+
+.PHONY: build cosim-check test-rtl
+
+build: build/sequencer_cosim.vvp cosim-check
+
+# The deck reaches this file as $ROOT/build/sequencer_cosim.vvp. Keep its name in lower
+# case, because ngspice lowers the case of sim_args.
+build/sequencer_cosim.vvp: $(SEQUENCER_RTL)
+	@mkdir -p build
+	$(IVERILOG) -g2012 -Wall -s sequencer_cosim -o $@ $(SEQUENCER_RTL)
+
+# d_cosim loads ivlng and libvvp from ngspice's own lib folder. A missing one would abort
+# ngspice in the middle of a run, so report it here instead.
+cosim-check:
+	@for file in ivlng.so ivlng.vpi libvvp.so; do \
+		test -f $(NGSPICE_LIB)/$$file || { echo "missing $(NGSPICE_LIB)/$$file: ngspice needs Icarus support for d_cosim"; exit 1; }; \
+	done
+
+build/tb_sequencer_cosim.vvp: $(SEQUENCER_RTL) tests/rtl/tb_sequencer_cosim.sv
+	@mkdir -p build
+	$(IVERILOG) -g2012 -Wall -s tb_sequencer_cosim -o $@ $(SEQUENCER_RTL) tests/rtl/tb_sequencer_cosim.sv
+
+test-rtl: build/tb_sequencer_cosim.vvp
+	$(VVP) -n build/tb_sequencer_cosim.vvp
+
+# Set-up, the typical column run and the whole check
+
+PYTHON ?= python3
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+COLUMN_RUN = build/signoff/readout.sim.column/spec/column/tt_3v3_27c
+
+.PHONY: deps column test pytest signoff
+
+deps: build/.deps
+
+build/.deps: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	@touch $@
+
+column: build deps
+	signoff sim signoff/readout.toml column --corner tt_3v3_27c --samples 0
+	$(PYTHON) -m readout.plot $(COLUMN_RUN)/column.txt doc/column_frames.png
+
+pytest: build deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: build deps
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+test: pytest signoff

@@ -1,0 +1,97 @@
+Whole readout column with its sequencer: six frames in both ranges at 100 kHz into 20 pF
+
+.include spice/column.spice
+.include benches/detector.spice
+
+* supplies and references
+Vvdd vdd 0 {vdd}
+Vvddd vddd 0 {vddd}
+Vvrst vrst_src 0 2.6
+Rvrst vrst_src vrst 100
+Cvrst vrst 0 10p
+Vvpre vpre_src 0 0.5
+Rvpre vpre_src vpre 100
+Cvpre vpre 0 10p
+* reference current from vdd, with 100 Mohm and 1 pF of source impedance
+Iref vdd iref 1u
+Rref vdd iref 100meg
+Cref vdd iref 1p
+
+* detector on pixel 0, 0.9 V below the reset rail
+Vvcom com_src 0 1.7
+Rvcom com_src com 100
+Ccom com 0 10p
+Xdet det com phot detector
+
+* Photocurrent pulses, one a frame, each wholly inside the integrate step
+* (5 us to 25 us of its row) from 8 us to 20 us, with 100 ns edges. Rows start
+* at 2.25 us + k * 39 us. The amplitudes give 0, 6, 2, 0, 200 and 60 ke- in
+* 12 us at 1 nA per volt on phot.
+Vphot phot_src 0 pwl(0 0
++ 49.25u 0 49.35u 0.080109 61.25u 0.080109 61.35u 0
++ 88.25u 0 88.35u 0.026703 100.25u 0.026703 100.35u 0
++ 166.25u 0 166.35u 2.670294 178.25u 2.670294 178.35u 0
++ 205.25u 0 205.35u 0.801088 217.25u 0.801088 217.35u 0)
+Rphot phot_src phot 1k
+
+* Sequencer inputs, all at vddd through 1 kohm
+* The clock rises at 0.25 us + k * 0.5 us. Start is held from 2 us, so rows run
+* back to back, and drops in the sixth row. The range pin turns to low gain in
+* the third row and is latched at the start of the fourth.
+Vclk clk_src 0 pulse(0 {vddd} 250n 5n 5n 245n 500n)
+Rclk clk_src clk_a 1k
+Vreset reset_src 0 pwl(0 0 1u 0 1.005u {vddd})
+Rreset reset_src reset_a 1k
+Vstart start_src 0 pwl(0 0 2u 0 2.005u {vddd} 210u {vddd} 210.005u 0)
+Rstart start_src start_a 1k
+Vrange range_src 0 pwl(0 0 100u 0 100.005u {vddd})
+Rrange range_src range_a 1k
+
+Aadc [clk_a reset_a start_a range_a] [clk_d reset_d start_d range_d] bridge_in
+.model bridge_in adc_bridge in_low={vddd/2} in_high={vddd/2}
+
+* bit order as in rtl/sequencer_cosim.sv
+Aseq [clk_d reset_d start_d range_d] [rs_d rst_n_pix_d shr_d shs_d colr_d cols_d pre_d lg_d] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer_cosim.vvp"]
+
+Adac [rs_d rst_n_pix_d shr_d shs_d colr_d cols_d pre_d lg_d]
++ [rs_dac rst_dac shr_dac shs_dac colr_dac cols_dac pre_dac lg_dac] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vddd} t_rise=5n t_fall=5n
+
+Rrs rs_dac rs_in 1k
+Rrst rst_dac rst_in 1k
+Rshr shr_dac shr_in 1k
+Rshs shs_dac shs_in 1k
+Rcolr colr_dac colr_in 1k
+Rcols cols_dac cols_in 1k
+Rpre pre_dac pre_in 1k
+Rlg lg_dac lg_in 1k
+
+Xcolumn pad det vrst vpre iref vdd vddd 0
++ rs_in rst_in shr_in shs_in colr_in cols_in pre_in lg_in column
+
+* package, board and the 20 pF off-chip load
+Rpackage pad out 50
+Cload out 0 20p
+
+* Starting guesses for the operating point, which finds no solution at the
+* low gmin that the integration node needs: the bus and the holds float
+* behind open switches, and the detector diode's exponential stalls Newton
+* from zero. Every pixel is in reset at time zero, so its node sits at the
+* reset rail.
+.nodeset v(xcolumn.bus)=0.5 v(xcolumn.xcds.hr)=0.5 v(xcolumn.xcds.hs)=0.5 v(det)=2.6
+* the low-gain plates, which float behind the open range switches
+.nodeset v(xcolumn.xpix0.lg)=2.6 v(xcolumn.xpix1.lg)=2.6 v(xcolumn.xpix2.lg)=2.6 v(xcolumn.xpix3.lg)=2.6 v(xcolumn.xpix4.lg)=2.6 v(xcolumn.xpix5.lg)=2.6 v(xcolumn.xpix6.lg)=2.6 v(xcolumn.xpix7.lg)=2.6
+.nodeset v(xcolumn.xpix8.lg)=2.6 v(xcolumn.xpix9.lg)=2.6 v(xcolumn.xpix10.lg)=2.6 v(xcolumn.xpix11.lg)=2.6 v(xcolumn.xpix12.lg)=2.6 v(xcolumn.xpix13.lg)=2.6 v(xcolumn.xpix14.lg)=2.6 v(xcolumn.xpix15.lg)=2.6
+
+.control
+save v(out) v(phot) v(vdd) v(vddd) v(xcolumn.colr) v(xcolumn.cols) v(xcolumn.shr) v(xcolumn.shs) v(xcolumn.rs)
++ v(xcolumn.lg) v(vrst_src) v(vpre_src) i(Vvdd) i(Vvddd) i(Vvrst) i(Vvpre)
+tran 5n 237u
+set wr_singlescale
+set wr_vecnames
+wrdata column.txt v(out) v(phot) v(xcolumn.colr) v(xcolumn.cols) v(xcolumn.shr) v(xcolumn.shs)
++ v(xcolumn.rs) v(xcolumn.lg) v(vdd) v(vddd) v(vrst_src) v(vpre_src)
++ i(Vvdd) i(Vvddd) i(Vvrst) i(Vvpre)
+.endc
+.end

@@ -1,0 +1,88 @@
+"""Figures of the column bench: pattern, conversion gain, offset and power."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from readout import measure, report, waveform
+
+# bench detector: photocurrent per volt on its phot pin
+AMPS_PER_VOLT = 1e-9
+
+# frames in the order read: range and nominal charge
+FRAMES = [("high", 0), ("high", 6000), ("high", 2000), ("low", 0), ("low", 200000), ("low", 60000)]
+
+# The output is taken 50 ns before each column select opens, on the settled level.
+SAMPLE_BEFORE = 50e-9
+
+
+def frame_charges(time, photocurrent, row_starts, windows):
+    """Charge of each frame's photocurrent pulse inside its CDS window."""
+    ends = np.append(row_starts[1:], time[-1])
+    charges = []
+    for start, end, (opened, closed) in zip(row_starts, ends, windows):
+        keep = (time >= start) & (time <= end)
+        charges.append(measure.pulse_charge_e(time[keep], photocurrent[keep], opened, closed))
+    return np.array(charges)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    waves = waveform.load(folder / "column.txt")
+    time, out, phot, colr, cols, shr, shs, rs, lg = waveform.require(
+        waves, "time", "v(out)", "v(phot)", "v(xcolumn.colr)", "v(xcolumn.cols)",
+        "v(xcolumn.shr)", "v(xcolumn.shs)", "v(xcolumn.rs)", "v(xcolumn.lg)")
+    volts = waveform.require(waves, "v(vdd)", "v(vddd)", "v(vrst_src)", "v(vpre_src)")
+    currents = waveform.require(waves, "i(vvdd)", "i(vvddd)", "i(vvrst)", "i(vvpre)")
+
+    # rows and their windows
+    half = vdd / 2
+    row_starts = measure.crossings(time, rs, half, falling=False)
+    shr_open = measure.crossings(time, shr, half, falling=True)
+    shs_open = measure.crossings(time, shs, half, falling=True)
+    if not len(row_starts) == len(shr_open) == len(shs_open) == len(FRAMES):
+        raise measure.MeasurementError(
+            f"{len(row_starts)} rows, {len(shr_open)} reset samples and {len(shs_open)} signal samples "
+            f"for {len(FRAMES)} frames")
+    windows = list(zip(shr_open, shs_open))
+    for opened, closed in windows:
+        print(f"cds_interval_us = {1e6 * (closed - opened):.4f}")
+
+    # range of each row, read on the level-shifted lg line mid-integration
+    for (wanted, _), opened, closed in zip(FRAMES, shr_open, shs_open):
+        low = measure.sample(time, lg, (opened + closed) / 2) > half
+        if low != (wanted == "low"):
+            raise measure.MeasurementError(f"a {wanted}-gain frame ran in the other range")
+
+    # charge and CDS
+    charges = frame_charges(time, AMPS_PER_VOLT * phot, row_starts, windows)
+    for (_, nominal), charge in zip(FRAMES, charges):
+        if abs(charge - nominal) > 0.01 * nominal + 1:
+            raise measure.MeasurementError(f"frame of {nominal} e- received {charge:.0f} e-")
+    charges = np.where(np.array([nominal for _, nominal in FRAMES]) == 0, 0.0, charges)
+    resets, signals = measure.read_levels(time, out, colr, cols, half, SAMPLE_BEFORE)
+    if len(resets) != len(FRAMES):
+        raise measure.MeasurementError(f"{len(resets)} reads for {len(FRAMES)} frames")
+    values = measure.cds(resets, signals)
+    for (wanted, nominal), reset, value in zip(FRAMES, resets, values):
+        print(f"cds_{wanted}_{nominal // 1000}ke_mv = {1e3 * value:.5f}  (reset level {reset:.4f} V)")
+
+    # figures
+    high = (charges[:3], values[:3])
+    low = (charges[3:], values[3:])
+    gain_high = measure.conversion_gain(charges[1], values[0], values[1])
+    gain_low = measure.conversion_gain(charges[4], values[3], values[4])
+    report.figure("pattern_error_pct", measure.pattern_error_pct(high, low))
+    report.figure("cg_hg_uv_e", 1e6 * gain_high)
+    report.figure("cg_lg_uv_e", 1e6 * gain_low)
+    report.figure("range_ratio", gain_high / gain_low)
+    report.figure("offset_uv", 1e6 * values[0])
+    # a source's current is positive into its plus terminal
+    power = measure.average_power(time, [(volt, -current) for volt, current in zip(volts, currents)])
+    report.figure("power_mw", 1e3 * power)
+
+
+if __name__ == "__main__":
+    report.run(main)

@@ -1,0 +1,129 @@
+* High-gain CDS read noise estimate from .noise plus sampled kT/C
+.include benches/detector.spice
+
+* Supplies and references
+vsupply vdd 0 {vdd}
+vreset_source vrst_source 0 2.6
+rreset vrst_source vrst 100
+creset vrst 0 10p
+vcommon_source com_source 0 1.7
+rcommon com_source com 100
+ccommon com 0 10p
+vvpre_source vpre_source 0 1.0
+rvpre vpre_source vpre 100
+cvpre vpre 0 10p
+iref vdd iref 1u
+rref vdd iref 100meg
+cref vdd iref 1p
+xbias iref vbn vbc vbp vdd 0 bias
+
+* Static switch levels
+von_source on_source 0 {vdd}
+ron on_source on 1k
+voff_source off_source 0 0
+roff off_source off 1k
+
+* Hold levels
+* Floating nodes are held at their DC levels through 1 PH inductors from noiseless
+* sources. The inductors are open at every analysed frequency (the LC corner is
+* below 0.05 Hz), so no reset switch or solver conductance sets the noise there.
+vnode_level node_level 0 2.6
+vcolumn_level column_level 0 1.43
+
+* Sampling: pixel selected, reset off, high gain, shr closed onto the reset hold
+xsample_pixel sample_int sample_col on on on vrst vdd 0 pixel
+xsample_detector sample_int com off detector
+lsample_int node_level sample_int 1e15
+lsample_clg node_level xsample_pixel.lg 1e15
+isample_probe 0 sample_int dc 0 ac 1
+xsample_load sample_col vbn vbc 0 column_load
+* cols and pre are closed only to give the signal hold a DC level
+xsample_cds sample_col on off off on off on on off sample_bus vdd 0 cds
+xsample_precharge sample_bus on off vpre vdd 0 precharge
+xsample_bus sample_bus 0 cparasitic c=0.5p
+
+* Read: reset hold on the bus through colr, buffer in unity gain
+rread_column column_level read_col 1k
+xread_cds read_col off on on off on off off on read_bus vdd 0 cds
+xread_precharge read_bus off on vpre vdd 0 precharge
+xread_bus read_bus 0 cparasitic c=0.5p
+lread_bus column_level read_bus 1e15
+iread_probe 0 read_bus dc 0 ac 1
+xread_buffer read_bus read_out read_out vbp vdd 0 buffer
+rread_package read_out read_pad 50
+cread_pad read_pad 0 20p
+
+* Precharge: bus on vpre, noise frozen when pre opens
+rprecharge_column column_level precharge_col 1k
+xprecharge_cds precharge_col on off on off off on off on precharge_bus vdd 0 cds
+xprecharge_precharge precharge_bus on off vpre vdd 0 precharge
+xprecharge_bus precharge_bus 0 cparasitic c=0.5p
+iprecharge_probe 0 precharge_bus dc 0 ac 1
+xprecharge_buffer precharge_bus precharge_out precharge_out vbp vdd 0 buffer
+rprecharge_package precharge_out precharge_pad 50
+cprecharge_pad precharge_pad 0 20p
+
+* Bus alone, for the charge sharing of hold and bus
+rshare_column column_level share_col 1k
+xshare_cds share_col on off on off off on off on share_bus vdd 0 cds
+xshare_precharge share_bus off on vpre vdd 0 precharge
+xshare_bus share_bus 0 cparasitic c=0.5p
+lshare_bus vpre_source share_bus 1e15
+ishare_probe 0 share_bus dc 0 ac 1
+xshare_buffer share_bus share_out share_out vbp vdd 0 buffer
+rshare_package share_out share_pad 50
+cshare_pad share_pad 0 20p
+
+* rppd noise check, the buffer's nulling resistor on 1 uA
+xrppd_check rppd_node 0 0 rppd w=1u l=24u b=0
+irppd_check 0 rppd_node dc 1u ac 1
+
+.control
+set num_threads=1
+set filetype=ascii
+echo "# noise: the read noise from these spectra is an estimate, .noise plus sampled kT/C"
+
+* node capacitance and gains at 1 kHz
+ac lin 1 1k 1k
+let omega = 2*pi*1k
+let c0_ff = 1e15/(omega*mag(v(sample_int)))
+let sample_gain = mag(v(xsample_cds.hr))/mag(v(sample_int))
+let read_cap_pf = 1e12/(omega*mag(v(read_bus)))
+let bus_cap_pf = 1e12/(omega*mag(v(share_bus)))
+let buffer_gain = mag(v(read_pad))/mag(v(read_bus))
+echo "c0_ff = $&c0_ff"
+echo "sample_gain = $&sample_gain"
+echo "read_cap_pf = $&read_cap_pf"
+echo "bus_cap_pf = $&bus_cap_pf"
+echo "buffer_gain = $&buffer_gain"
+
+* spectra, each from 10 Hz and from 100 Hz
+* Every noise run leaves a spectrum plot and then an integral plot, so the
+* spectra are noise1, noise3 and so on.
+noise v(xsample_cds.hr) isample_probe dec 20 10 2g 1
+noise v(xsample_cds.hr) isample_probe dec 20 100 2g 1
+noise v(read_pad) iread_probe dec 20 10 2g 1
+noise v(read_pad) iread_probe dec 20 100 2g 1
+noise v(precharge_bus) iprecharge_probe dec 20 1k 20g 1
+setplot noise1
+write noise_sample_10hz.raw
+setplot noise3
+write noise_sample_100hz.raw
+setplot noise5
+write noise_read_10hz.raw
+setplot noise7
+write noise_read_100hz.raw
+setplot noise9
+write noise_precharge.raw
+
+* rppd resistance and its noise against 4kTR
+op
+let rppd_ohm = v(rppd_node)/1u
+echo "rppd_ohm = $&rppd_ohm"
+noise v(rppd_node) irppd_check lin 1 1meg 1meg
+setplot noise11
+let rppd_psd = onoise_spectrum^2
+echo "rppd_psd = $&rppd_psd"
+
+.endc
+.end

@@ -1,0 +1,100 @@
+* Low-gain ramp to full well, and the high-gain node capacitance
+.include benches/detector.spice
+
+* Supplies and references
+vsupply vdd 0 {vdd}
+vreset_source vrst_source 0 2.6
+rreset vrst_source vrst 100
+creset vrst 0 10p
+vcommon_source com_source 0 1.7
+rcommon com_source com 100
+ccommon com 0 10p
+vprecharge_source vpre_source 0 1.0
+rprecharge vpre_source vpre 100
+cprecharge vpre 0 10p
+iref vdd iref 1u
+rref vdd iref 100meg
+cref vdd iref 1p
+
+* Controls
+* Reset, range and the signal hold are closed at t = 0, so the operating point
+* finds every capacitor node driven instead of floating.
+vrow_source rs_source 0 {vdd}
+rrow rs_source rs 1k
+vreset_n_source rst_n_source 0 pwl(0 0 2u 0 2.05u {vdd})
+rreset_n rst_n_source rst_n 1k
+vlow_gain_source lg_n_source 0 0
+rlow_gain lg_n_source lg_n 1k
+vhigh_gain_source hg_n_source 0 pwl(0 0 0.5u 0 0.55u {vdd})
+rhigh_gain hg_n_source hg_n 1k
+von_source on_source 0 {vdd}
+ron on_source on 1k
+voff_source off_source 0 0
+roff off_source off 1k
+vfree_source free_source 0 pwl(0 {vdd} 1u {vdd} 1.05u 0)
+rfree free_source free 1k
+vfree_n_source free_n_source 0 pwl(0 0 1u 0 1.05u {vdd})
+rfree_n free_n_source free_n 1k
+
+* High-gain charge step, 2000 e- (0.2 nA for 1.6 us) from 5 us
+vstep_source step_source 0 pwl(0 0 5u 0 5.01u 0.2 6.61u 0.2 6.62u 0)
+rstep step_source step 1k
+
+* Low-gain ramp, 1 nA from 10 us for exactly 600 ke- (96.131 us)
+vramp_source ramp_source 0 pwl(0 0 10u 0 10.01u 1 106.131u 1 106.141u 0)
+rramp ramp_source ramp 1k
+
+* Bias
+xbias iref vbn vbc vbp vdd 0 bias
+
+* High-gain probe with the detector
+xprobe_pixel node_probe col_probe on rst_n hg_n vrst vdd 0 pixel
+xprobe_detector node_probe com step detector
+xprobe_load col_probe vbn vbc 0 column_load
+
+* High-gain probe without the detector, the same charge injected directly
+xbare_pixel node_bare col_bare on rst_n hg_n vrst vdd 0 pixel
+gbare node_bare com step 0 1n
+xbare_load col_bare vbn vbc 0 column_load
+
+* Low-gain chain in track mode
+xpixel int col rs rst_n lg_n vrst vdd 0 pixel
+xdetector int com ramp detector
+xload col vbn vbc 0 column_load
+xcds col on off free free_n on off free free_n bus vdd 0 cds
+xprecharge bus off on vpre vdd 0 precharge
+xbus bus 0 cparasitic c=0.5p
+xbuffer bus out out vbp vdd 0 buffer
+rpackage out pad 50
+cpad pad 0 20p
+
+.control
+set num_threads=1
+save v(node_probe) v(node_bare) v(col_probe) v(int) v(out) v(step) v(ramp)
+tran 20n 106.5u 0 50n
+
+* high-gain node capacitance from the 2000 e- step
+meas tran probe_before find v(node_probe) at=4.9u
+meas tran probe_after find v(node_probe) at=8u
+meas tran bare_before find v(node_bare) at=4.9u
+meas tran bare_after find v(node_bare) at=8u
+meas tran column_before find v(col_probe) at=4.9u
+meas tran column_after find v(col_probe) at=8u
+meas tran step_integral integ v(step) from=4.5u to=8u
+let step_charge = step_integral*1n
+let c0_ff = 1e15*step_charge/(probe_before-probe_after)
+let cg_ff = 1e15*step_charge/(bare_before-bare_after)
+let follower_gain = (column_before-column_after)/(probe_before-probe_after)
+let detector_bias_v = probe_before-1.7
+echo "c0_ff = $&c0_ff"
+echo "cg_ff = $&cg_ff"
+echo "follower_gain = $&follower_gain"
+echo "detector_bias_v = $&detector_bias_v"
+
+* low-gain ramp for the post script
+let charge = integ(v(ramp))*1n/1.602176634e-19
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.txt charge v(out) v(int)
+.endc
+.end

@@ -1,0 +1,94 @@
+`timescale 1ns / 1ps
+
+// Row sequencer for the readout column. Each row is a fixed run of 0.5 us ticks
+// counted from 1: pixel reset, reset sample, integration, signal sample, then the
+// buffer reads the reset hold and the signal hold in turn. The second reset tick
+// also clears both holds to the precharge level through the bus. A row begins on a clock
+// edge that sees start high, and rows follow back to back while start stays high.
+// The range pin is latched into lg when a row begins, and every output comes
+// straight from a flop to keep glitches off the level shifters.
+module sequencer #(
+    parameter int INTEGRATE_TICKS = 40
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic start,
+    input  logic range,
+    output logic rs,
+    output logic rst_n_pix,
+    output logic shr,
+    output logic shs,
+    output logic colr,
+    output logic cols,
+    output logic pre,
+    output logic lg
+);
+
+    localparam int ROW_TICKS  = 2 + 8 + INTEGRATE_TICKS + 8 + 10 + 10;
+    localparam int COUNT_BITS = $clog2(ROW_TICKS + 1);
+
+    typedef logic [COUNT_BITS-1:0] tick_t;
+
+    // Last tick of each step
+    localparam tick_t CLEAR         = 2;
+    localparam tick_t RESET_END     = 2;
+    localparam tick_t SHR_END       = RESET_END + 8;
+    localparam tick_t INTEGRATE_END = SHR_END + tick_t'(INTEGRATE_TICKS);
+    localparam tick_t SHS_END       = INTEGRATE_END + 8;
+    localparam tick_t PRE_RESET     = SHS_END + 1;
+    localparam tick_t COLR_END      = PRE_RESET + 1 + 8;
+    localparam tick_t PRE_SIGNAL    = COLR_END + 1;
+    localparam tick_t COLS_END      = PRE_SIGNAL + 1 + 8;
+    localparam tick_t ROW_END       = COLS_END;
+
+    // Tick 0 means idle
+    tick_t tick;
+    tick_t tick_next;
+    logic  row_begins;
+
+    always_comb begin
+        row_begins = start && (tick == 0 || tick == ROW_END);
+        if (row_begins)
+            tick_next = 1;
+        else if (tick == 0 || tick == ROW_END)
+            tick_next = 0;
+        else
+            tick_next = tick + 1'b1;
+    end
+
+    // The holds are cleared low in tick 2 so that each sample charges its hold upward
+    // through the follower. The 1.5 uA column load alone would pull a 3 pF hold down at
+    // only 0.5 mV/us. Tick 1 keeps pre, colr and cols off after the previous row's
+    // last read, so that read ends on its own edge.
+    //
+    // Row select is held one tick past the signal sample, through the first precharge
+    // tick. The signal hold must open while the pixel still drives the column, because
+    // once rs falls the column load pulls the column towards vss within nanoseconds.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            tick      <= '0;
+            rs        <= 1'b0;
+            rst_n_pix <= 1'b1;
+            shr       <= 1'b0;
+            shs       <= 1'b0;
+            colr      <= 1'b0;
+            cols      <= 1'b0;
+            pre       <= 1'b0;
+            lg        <= 1'b0;
+        end else begin
+            tick      <= tick_next;
+            rs        <= tick_next >= 1 && tick_next <= PRE_RESET;
+            rst_n_pix <= !(tick_next >= 1 && tick_next <= RESET_END);
+            shr       <= tick_next > RESET_END && tick_next <= SHR_END;
+            shs       <= tick_next > INTEGRATE_END && tick_next <= SHS_END;
+            colr      <= tick_next == CLEAR || (tick_next > PRE_RESET + 1 && tick_next <= COLR_END);
+            cols      <= tick_next == CLEAR || (tick_next > PRE_SIGNAL + 1 && tick_next <= COLS_END);
+            pre       <= tick_next == CLEAR || tick_next == PRE_RESET || tick_next == PRE_SIGNAL;
+            if (row_begins)
+                lg <= range;
+            else if (tick_next == 0)
+                lg <= 1'b0;
+        end
+    end
+
+endmodule

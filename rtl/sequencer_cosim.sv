@@ -1,0 +1,45 @@
+`timescale 1ns / 1ps
+
+// Sequencer with one input vector and one output vector, for d_cosim under Icarus.
+//
+// d_cosim maps the nodes of its input and output lists onto the vectors from the
+// left (most significant end first). Both vectors are declared ascending, so list
+// position k is vector bit k.
+//
+// | Bit | inputs | outputs   |
+// |-----|--------|-----------|
+// | 0   | clk    | rs        |
+// | 1   | rst_n  | rst_n_pix |
+// | 2   | start  | shr       |
+// | 3   | range  | shs       |
+// | 4   |        | colr      |
+// | 5   |        | cols      |
+// | 6   |        | pre       |
+// | 7   |        | lg        |
+/* verilator lint_off ASCRANGE */
+module sequencer_cosim #(
+    parameter int INTEGRATE_TICKS = 40
+) (
+    input  wire [0:3] inputs,
+    output wire [0:7] outputs
+);
+
+    sequencer #(
+        .INTEGRATE_TICKS(INTEGRATE_TICKS)
+    ) core (
+        .clk      (inputs[0]),
+        .rst_n    (inputs[1]),
+        .start    (inputs[2]),
+        .range    (inputs[3]),
+        .rs       (outputs[0]),
+        .rst_n_pix(outputs[1]),
+        .shr      (outputs[2]),
+        .shs      (outputs[3]),
+        .colr     (outputs[4]),
+        .cols     (outputs[5]),
+        .pre      (outputs[6]),
+        .lg       (outputs[7])
+    );
+
+endmodule
+/* verilator lint_on ASCRANGE */

@@ -1,0 +1,52 @@
+* CDS stage: reset and signal holds, read in turn onto the bus
+.subckt cds col shr shr_n shs shs_n colr colr_n cols cols_n bus vdd vss
+
+* Holds
+* 44.6 um square, 3 pF: low kT/C, and a share of about 0.86 against the 0.5 pF bus
+xcr hr vss cap_cmim w=44.6u l=44.6u
+* as xcr
+xcs hs vss cap_cmim w=44.6u l=44.6u
+
+* Reset sample, col to hr
+* 1/0.5 um: small, since the hold settles through the pixel follower anyway
+xnshr col shr hr vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 2/0.5 um: twice the NMOS for hole mobility, to pass the top of the range
+xpshr col shr_n hr vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 0.5/0.5 um: half of xnshr, in antiphase, takes back the charge its half-channel leaves on the hold
+xndshr hr shr_n hr vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 1/0.5 um: half of xpshr, likewise
+xpdshr hr shr hr vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Signal sample, col to hs
+* as xnshr
+xnshs col shs hs vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* as xpshr
+xpshs col shs_n hs vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* as xndshr
+xndshs hs shs_n hs vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* as xpdshr
+xpdshs hs shs hs vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Reset level onto the bus
+* The read switches keep their dummies on the hold side too. What they inject is the same
+* at both reads, so it drops out of the difference.
+* as xnshr
+xncolr hr colr bus vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* as xpshr
+xpcolr hr colr_n bus vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* as xndshr
+xndcolr hr colr_n hr vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* as xpdshr
+xpdcolr hr colr hr vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Signal level onto the bus
+* as xnshr
+xncols hs cols bus vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* as xpshr
+xpcols hs cols_n bus vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* as xndshr
+xndcols hs cols_n hs vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* as xpdshr
+xpdcols hs cols hs vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+.ends cds
