@@ -8,8 +8,9 @@ xref iref vbn vss vss sg13_hv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=
 * vbn line filter
 * 80 squares, about 20 kohm: with the MIM below it filters edges coupled onto the vbn line
 xrfilter iref vbn vss rppd w=0.5u l=40u b=0
-* 26 um square, about 1 pF
-xcfilter vbn vss cap_cmim w=26u l=26u
+* 115 um square, 20 pF: puts the vbn pole near 100 kHz, so the reference's thermal noise
+* is mostly gone in the CDS band instead of being copied 1.5 times into the column load
+xcfilter vbn vss cap_cmim w=115u l=115u
 
 * PMOS reference, 2 uA
 * We leave this leg without a cascode on purpose. Cascoding it from vbc, which is itself

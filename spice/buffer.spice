@@ -32,7 +32,8 @@ xsrc out vbp vdd vdd sg13_hv_pmos w=128u l=2u ng=32 as=25.52p ad=24.32p ps=148.8
 * Miller compensation
 * 24 squares, about 6 kohm: twice 1/gm2, so the zero sits in the left half-plane and adds phase
 xrz o1 zc vss rppd w=1u l=24u b=0
-* 81.5 um square, 10 pF: GBW about 2 MHz with the pair's gm. The bottom plate is on the output.
-xcc zc out cap_cmim w=81.5u l=81.5u
+* 100 um square, 15 pF: GBW about 1.3 MHz at ff, just above its 1.2 MHz floor, because the
+* buffer's noise on both reads scales with its bandwidth. The bottom plate is on the output.
+xcc zc out cap_cmim w=100u l=100u
 
 .ends buffer
