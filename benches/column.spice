@@ -25,26 +25,29 @@ Xdet det com phot detector
 
 * Photocurrent pulses, one a frame, each wholly inside the integrate step
 * (5 us to 25 us of its row) from 8 us to 20 us, with 100 ns edges. Rows start
-* at 2.25 us + k * 39 us. The amplitudes give 0, 6, 2, 0, 200 and 60 ke- in
+* at 30.25 us + k * 39 us. The amplitudes give 0, 6, 2, 0, 200 and 60 ke- in
 * 12 us at 1 nA per volt on phot.
 Vphot phot_src 0 pwl(0 0
-+ 49.25u 0 49.35u 0.080109 61.25u 0.080109 61.35u 0
-+ 88.25u 0 88.35u 0.026703 100.25u 0.026703 100.35u 0
-+ 166.25u 0 166.35u 2.670294 178.25u 2.670294 178.35u 0
-+ 205.25u 0 205.35u 0.801088 217.25u 0.801088 217.35u 0)
++ 77.25u 0 77.35u 0.080109 89.25u 0.080109 89.35u 0
++ 116.25u 0 116.35u 0.026703 128.25u 0.026703 128.35u 0
++ 194.25u 0 194.35u 2.670294 206.25u 2.670294 206.35u 0
++ 233.25u 0 233.35u 0.801088 245.25u 0.801088 245.35u 0)
 Rphot phot_src phot 1k
 
 * Sequencer inputs, all at vddd through 1 kohm
-* The clock rises at 0.25 us + k * 0.5 us. Start is held from 2 us, so rows run
-* back to back, and drops in the sixth row. The range pin turns to low gain in
-* the third row and is latched at the start of the fourth.
+* The clock rises at 0.25 us + k * 0.5 us. Start is held from 30 us, so rows
+* run back to back, and drops in the sixth row. The range pin turns to low gain
+* in the third row and is latched at the start of the fourth. The first 30 us
+* let the bias settle: the 20 pF on vbn charges from the 1 uA reference, and
+* at this gmin the operating point is found by ngspice's transient fallback,
+* which does not settle it.
 Vclk clk_src 0 pulse(0 {vddd} 250n 5n 5n 245n 500n)
 Rclk clk_src clk_a 1k
 Vreset reset_src 0 pwl(0 0 1u 0 1.005u {vddd})
 Rreset reset_src reset_a 1k
-Vstart start_src 0 pwl(0 0 2u 0 2.005u {vddd} 210u {vddd} 210.005u 0)
+Vstart start_src 0 pwl(0 0 30u 0 30.005u {vddd} 238u {vddd} 238.005u 0)
 Rstart start_src start_a 1k
-Vrange range_src 0 pwl(0 0 100u 0 100.005u {vddd})
+Vrange range_src 0 pwl(0 0 128u 0 128.005u {vddd})
 Rrange range_src range_a 1k
 
 Aadc [clk_a reset_a start_a range_a] [clk_d reset_d start_d range_d] bridge_in
@@ -87,7 +90,7 @@ Cload out 0 20p
 .control
 save v(out) v(phot) v(vdd) v(vddd) v(xcolumn.colr) v(xcolumn.cols) v(xcolumn.shr) v(xcolumn.shs) v(xcolumn.rs)
 + v(xcolumn.lg) v(vrst_src) v(vpre_src) i(Vvdd) i(Vvddd) i(Vvrst) i(Vvpre)
-tran 5n 237u
+tran 5n 265u
 set wr_singlescale
 set wr_vecnames
 wrdata column.txt v(out) v(phot) v(xcolumn.colr) v(xcolumn.cols) v(xcolumn.shr) v(xcolumn.shs)

@@ -79,8 +79,11 @@ def main():
     report.figure("cg_lg_uv_e", 1e6 * gain_low)
     report.figure("range_ratio", gain_high / gain_low)
     report.figure("offset_uv", 1e6 * values[0])
-    # a source's current is positive into its plus terminal
-    power = measure.average_power(time, [(volt, -current) for volt, current in zip(volts, currents)])
+    # over the rows alone, as the lead-in before the first row only settles the bias
+    # A source's current is positive into its plus terminal.
+    rows = time >= row_starts[0]
+    power = measure.average_power(time[rows], [(volt[rows], -current[rows])
+                                               for volt, current in zip(volts, currents)])
     report.figure("power_mw", 1e3 * power)
 
 

@@ -56,10 +56,11 @@ module sequencer #(
             tick_next = tick + 1'b1;
     end
 
-    // The holds are cleared low in tick 2 so that each sample charges its hold upward
-    // through the follower. The 1.5 uA column load alone would pull a 3 pF hold down at
-    // only 0.5 mV/us. Tick 1 keeps pre, colr and cols off after the previous row's
-    // last read, so that read ends on its own edge.
+    // Both holds are cleared to vpre in tick 2, so every sample starts from the same
+    // hold level. Closing a sample switch drags the column line, and the follower's gate
+    // capacitance carries part of that kick onto the floating integration node, so a hold
+    // that kept the previous row's level would give each frame an offset of its own.
+    // Tick 1 keeps pre, colr and cols off after the previous row's last read.
     //
     // Row select is held one tick past the signal sample, through the first precharge
     // tick. The signal hold must open while the pixel still drives the column, because
