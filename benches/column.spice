@@ -3,13 +3,16 @@ Whole readout column with its sequencer: six frames in both ranges at 100 kHz in
 .include spice/column.spice
 .include benches/detector.spice
 
-* supplies and references
-Vvdd vdd 0 {vdd}
-Vvddd vddd 0 {vddd}
-Vvrst vrst_src 0 2.6
+* supplies and references, ramped up in 2 us from zero
+* The run starts from that power-up instead of an operating point, because at
+* the low gmin that the integration node needs the operating point has no
+* solution for the nodes that float behind open switches.
+Vvdd vdd 0 pwl(0 0 2u {vdd})
+Vvddd vddd 0 pwl(0 0 2u {vddd})
+Vvrst vrst_src 0 pwl(0 0 2u 2.6)
 Rvrst vrst_src vrst 100
 Cvrst vrst 0 10p
-Vvpre vpre_src 0 0.5
+Vvpre vpre_src 0 pwl(0 0 2u 0.5)
 Rvpre vpre_src vpre 100
 Cvpre vpre 0 10p
 * reference current from vdd, with 100 Mohm and 1 pF of source impedance
@@ -18,7 +21,7 @@ Rref vdd iref 100meg
 Cref vdd iref 1p
 
 * detector on pixel 0, 0.9 V below the reset rail
-Vvcom com_src 0 1.7
+Vvcom com_src 0 pwl(0 0 2u 1.7)
 Rvcom com_src com 100
 Ccom com 0 10p
 Xdet det com phot detector
@@ -38,12 +41,10 @@ Rphot phot_src phot 1k
 * The clock rises at 0.25 us + k * 0.5 us. Start is held from 30 us, so rows
 * run back to back, and drops in the sixth row. The range pin turns to low gain
 * in the third row and is latched at the start of the fourth. The first 30 us
-* let the bias settle: the 20 pF on vbn charges from the 1 uA reference, and
-* at this gmin the operating point is found by ngspice's transient fallback,
-* which does not settle it.
+* let the bias start up: the 20 pF on vbn charges from the 1 uA reference.
 Vclk clk_src 0 pulse(0 {vddd} 250n 5n 5n 245n 500n)
 Rclk clk_src clk_a 1k
-Vreset reset_src 0 pwl(0 0 1u 0 1.005u {vddd})
+Vreset reset_src 0 pwl(0 0 3u 0 3.005u {vddd})
 Rreset reset_src reset_a 1k
 Vstart start_src 0 pwl(0 0 30u 0 30.005u {vddd} 238u {vddd} 238.005u 0)
 Rstart start_src start_a 1k
@@ -77,20 +78,10 @@ Xcolumn pad det vrst vpre iref vdd vddd 0
 Rpackage pad out 50
 Cload out 0 20p
 
-* Starting guesses for the operating point, which finds no solution at the
-* low gmin that the integration node needs: the bus and the holds float
-* behind open switches, and the detector diode's exponential stalls Newton
-* from zero. Every pixel is in reset at time zero, so its node sits at the
-* reset rail.
-.nodeset v(xcolumn.bus)=0.5 v(xcolumn.xcds.hr)=0.5 v(xcolumn.xcds.hs)=0.5 v(det)=2.6
-* the low-gain plates, which float behind the open range switches
-.nodeset v(xcolumn.xpix0.lg)=2.6 v(xcolumn.xpix1.lg)=2.6 v(xcolumn.xpix2.lg)=2.6 v(xcolumn.xpix3.lg)=2.6 v(xcolumn.xpix4.lg)=2.6 v(xcolumn.xpix5.lg)=2.6 v(xcolumn.xpix6.lg)=2.6 v(xcolumn.xpix7.lg)=2.6
-.nodeset v(xcolumn.xpix8.lg)=2.6 v(xcolumn.xpix9.lg)=2.6 v(xcolumn.xpix10.lg)=2.6 v(xcolumn.xpix11.lg)=2.6 v(xcolumn.xpix12.lg)=2.6 v(xcolumn.xpix13.lg)=2.6 v(xcolumn.xpix14.lg)=2.6 v(xcolumn.xpix15.lg)=2.6
-
 .control
 save v(out) v(phot) v(vdd) v(vddd) v(xcolumn.colr) v(xcolumn.cols) v(xcolumn.shr) v(xcolumn.shs) v(xcolumn.rs)
 + v(xcolumn.lg) v(vrst_src) v(vpre_src) i(Vvdd) i(Vvddd) i(Vvrst) i(Vvpre)
-tran 5n 265u
+tran 5n 265u uic
 set wr_singlescale
 set wr_vecnames
 wrdata column.txt v(out) v(phot) v(xcolumn.colr) v(xcolumn.cols) v(xcolumn.shr) v(xcolumn.shs)

@@ -90,6 +90,8 @@ let half_logic = v(vddd)[0] / 2
 * Row start
 meas tran t0 when v(rs)=$&half rise=1
 let row_from = t0 - 0.1u
+* past the hold clear of tick 2
+let read_from = t0 + 1.2u
 let row_to = t0 + 39.1u
 
 * Edges of each line
@@ -102,22 +104,22 @@ meas tran shr_on when v(shr)=$&half rise=1 td=$&row_from
 meas tran shr_off when v(shr)=$&half fall=1 td=$&row_from
 meas tran shs_on when v(shs)=$&half rise=1 td=$&row_from
 meas tran shs_off when v(shs)=$&half fall=1 td=$&row_from
-meas tran pre_on when v(pre)=$&half rise=1 td=$&row_from
-meas tran pre_off when v(pre)=$&half fall=1 td=$&row_from
-meas tran pre2_on when v(pre)=$&half rise=2 td=$&row_from
-meas tran pre2_off when v(pre)=$&half fall=2 td=$&row_from
-meas tran colr_on when v(colr)=$&half rise=1 td=$&row_from
-meas tran colr_off when v(colr)=$&half fall=1 td=$&row_from
-meas tran cols_on when v(cols)=$&half rise=1 td=$&row_from
-meas tran cols_off when v(cols)=$&half fall=1 td=$&row_from
+meas tran pre_on when v(pre)=$&half rise=1 td=$&read_from
+meas tran pre_off when v(pre)=$&half fall=1 td=$&read_from
+meas tran pre2_on when v(pre)=$&half rise=2 td=$&read_from
+meas tran pre2_off when v(pre)=$&half fall=2 td=$&read_from
+meas tran colr_on when v(colr)=$&half rise=1 td=$&read_from
+meas tran colr_off when v(colr)=$&half fall=1 td=$&read_from
+meas tran cols_on when v(cols)=$&half rise=1 td=$&read_from
+meas tran cols_off when v(cols)=$&half fall=1 td=$&read_from
 meas tran lg_on when v(lg_n)=$&half fall=1 td=$&row_from
 meas tran lg_off when v(lg_n)=$&half rise=1 td=$&row_from
 
 * Switch overlap at the precharge hand-over
-meas tran pre_n_off when v(pre_n)=$&half rise=1 td=$&row_from
-meas tran pre2_n_off when v(pre_n)=$&half rise=2 td=$&row_from
-meas tran colr_n_on when v(colr_n)=$&half fall=1 td=$&row_from
-meas tran cols_n_on when v(cols_n)=$&half fall=1 td=$&row_from
+meas tran pre_n_off when v(pre_n)=$&half rise=1 td=$&read_from
+meas tran pre2_n_off when v(pre_n)=$&half rise=2 td=$&read_from
+meas tran colr_n_on when v(colr_n)=$&half fall=1 td=$&read_from
+meas tran cols_n_on when v(cols_n)=$&half fall=1 td=$&read_from
 
 * Level shifter delay and skew on a 50 fF line (rs) and a 20 fF line (shr)
 meas tran rs_in_rise when v(rs_l)=$&half_logic rise=1 td=$&row_from
