@@ -1,5 +1,4 @@
 Output buffer loop gain and step settling in unity gain
-.param vdd=3.3
 
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while building the column, with its cause and the
-fix. Figures are from the schematic, from the run named in the entry.
+fix. Every figure is from the schematic. Where an entry names no project
+bench, the figure comes from a short check of that block alone, run while
+designing and not kept in the project.
 
 Pixel and detector
 ------------------

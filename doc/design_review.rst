@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the
-specification and the plan. Each finding below is a failing case that they
-worked through by hand, with its severity, the change it caused and the run
-that now covers it. Rows 12 and 13 come from a second reading of the plan.
-A row whose test does not exist yet names the open item in
-``signoff/pending`` that holds it.
+Each row below is a failing case found by working the column's plan through
+by hand before design work, at its worst corner and with real loads. The
+table gives its severity, the change it caused and the test or run that now
+covers it. Rows 12 and 13 come from a second reading of the plan. A row whose
+test does not exist yet names the open item in ``signoff/pending`` that
+holds it.
 
 .. list-table::
    :header-rows: 1
