@@ -45,8 +45,8 @@ built, are listed in `signoff/pending`.
 | lg_full_well | at least 120 ke- at 3.0 V, extracted | 381 ke- (381 to 561) | ff_3v6_85c at 3.0 V | schematic; the extracted tile is open | ramp bench |
 | lg_nonlinearity | at most 2% | 0.89% (0.66 to 0.89) | ss_3v0_m40c | schematic | ramp bench |
 | hg_read_noise | at most 15 e- rms at 85 C, slow | 14.1 e- rms, an estimate | ss_3v0_m40c at 85 C | schematic, .noise plus sampled kT/C | noise bench |
-| hg_gain_sigma | sigma/mean at most 2% | 0.33% | tt_3v3_27c, 30 seeds | schematic | column bench |
-| column_offset_sigma | sigma at most 1 mV | 49 uV | tt_3v3_27c, 30 seeds | schematic | column bench |
+| hg_gain_sigma | sigma/mean at most 2% | 0.32% | tt_3v3_27c, 30 seeds | schematic | column bench |
+| column_offset_sigma | sigma at most 1 mV | 50 uV | tt_3v3_27c, 30 seeds | schematic | column bench |
 | supply_power | at most 0.8 mW | 0.189 mW | tt_3v3_27c | schematic | column bench |
 | buffer_phase_margin | at least 60 deg | 78.1 deg (78.1 to 96.0) | ff_3v6_85c | schematic | loop bench |
 | model_agreement | at most 3% | not measured | | model not built | open |
@@ -61,6 +61,11 @@ gain 2.04 uV/e- (column bench, tt), buffer unity-gain frequency 1.30 to
 1.62 MHz and 1 V step settling to 0.1 mV in 1.8 to 2.2 us (loop bench), and
 a gap of 498 ns between pre turning off and colr or cols turning on at every
 corner (sequencer bench).
+
+Not run yet: the crossings of the corners that the specification's ranges
+allow (slow and cold, fast and hot at low supply, passives against
+transistors), the model, the logic bench and flow, and the planted faults.
+Each stands as a row in `signoff/pending`.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. The
 column is at `SIGNOFF OPEN`: what is open is in `signoff/pending`.
