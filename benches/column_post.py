@@ -79,7 +79,7 @@ def main():
     report.figure("cg_lg_uv_e", 1e6 * gain_low)
     report.figure("range_ratio", gain_high / gain_low)
     report.figure("offset_uv", 1e6 * values[0])
-    # over the rows alone, as the lead-in before the first row only settles the bias
+    # over the six rows alone, as the 30 us before the first row only start the bias
     # A source's current is positive into its plus terminal.
     rows = time >= row_starts[0]
     power = measure.average_power(time[rows], [(volt[rows], -current[rows])

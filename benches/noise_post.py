@@ -1,13 +1,11 @@
 """High-gain CDS read noise estimate from the noise bench's spectra."""
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from readout import measure, report  # noqa: E402
+from readout import measure, report
 
 CDS_INTERVAL_S = 24e-6
 # The reset and signal levels are read 10 ticks of 0.5 us apart

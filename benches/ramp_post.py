@@ -1,13 +1,11 @@
 """Low-gain full well and nonlinearity from the ramp bench's wrdata file."""
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from readout import measure, report, waveform  # noqa: E402
+from readout import measure, report, waveform
 
 RAMP_CHARGE_E = 600e3
 
