@@ -13,7 +13,6 @@ READ_INTERVAL_S = 5e-6
 FOLLOWER = ".xsample_pixel.xfollow."
 BUFFER = ".xread_buffer."
 FIGURES = ("c0_ff", "sample_gain", "read_cap_pf", "bus_cap_pf", "buffer_gain", "rppd_ohm", "rppd_psd")
-BOLTZMANN = 1.380649e-23
 
 
 class NoiseError(ValueError):
@@ -150,7 +149,7 @@ def main():
 
     # rppd must make its thermal noise, or the buffer share reads low
     temp_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    rppd_ratio = figures["rppd_psd"] / (4 * BOLTZMANN * temp_k * figures["rppd_ohm"])
+    rppd_ratio = figures["rppd_psd"] / (4 * measure.BOLTZMANN * temp_k * figures["rppd_ohm"])
     if not 0.95 < rppd_ratio < 1.05:
         raise NoiseError(f"rppd noise is {rppd_ratio:.3f} of 4kTR")
 

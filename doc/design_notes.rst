@@ -38,7 +38,7 @@ Column operating point
 switches, the low-gain plates float behind the open range switches, and the
 detector diode stalls Newton from a zero start. Nodesets for all of them got
 the typical run through, but only by ngspice's transient fallback, which left
-the 20 pF on vbn uncharged (the first frame of the ss run read 134 mV of dark
+the 20 pF on vbn uncharged (the first frame of the column bench at ss read 134 mV of dark
 CDS), and 10 of the 30 mismatch samples still failed to start. The column
 bench now starts from zero with every supply and reference ramped up in 2 us
 (``uic``), and lets the bias start up for 30 us before the first row.
@@ -47,7 +47,7 @@ bench now starts from zero with every supply and reference ramped up in 2 us
 column line towards the hold's old level, and the follower's gate capacitance
 carries part of that kick onto the floating integration node. With the holds
 keeping the previous row's levels, the high-gain dark frame read 6.9 mV at tt
-and the pattern error was 8.2%. The sequencer now clears both holds to vpre
+and the pattern error was 8.2% (column bench, tt). The sequencer now clears both holds to vpre
 through the bus in tick 2, so every sample starts from the same level. The
 remaining kick is the same in every row, and the dark frame reads 3.2 mV with
 a pattern error of 0.37% (column bench, tt).
