@@ -4,7 +4,7 @@
 * photocurrent, 1 nA per volt on phot, discharging bump
 gphoto bump com phot 0 1n
 ddiode com bump swir_diode
-* Saturation current 1 fA at 27 C, about 0.45 nA/cm2 over a 15 um pixel, a good
+* Saturation current 1 aA at 27 C, about 0.44 pA/cm2 over a 15 um pixel, a good
 * SWIR diode near room temperature. The junction gives 9.5 fF at 0.9 V reverse bias.
 .model swir_diode d (is=1e-18 n=1 cjo=12.0f vj=1.5 m=0.5 fc=0.5 bv=20)
 .ends detector
