@@ -3,20 +3,27 @@
 
 * Reference
 * 4/4 um as two 2/4 um fingers, the unit of every NMOS mirror here at 0.5 uA a finger
-xref iref vbn vss vss sg13_hv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xref iref vbn ref_tail vss sg13_hv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* Every NMOS mirror leg drops about 0.2 V on rppd under its source. This cuts the gm,
+* and so the thermal and 1/f noise current, of the reference and the column load to
+* about a third. 690 squares, about 140 kohm at 1 uA.
+xrref ref_tail vss vss rppd w=0.5u l=345u b=0
 
 * vbn line filter
 * 80 squares, about 20 kohm: with the MIM below it filters edges coupled onto the vbn line
 xrfilter iref vbn vss rppd w=0.5u l=40u b=0
-* 115 um square, 20 pF: puts the vbn pole near 100 kHz, so the reference's thermal noise
-* is mostly gone in the CDS band instead of being copied 1.5 times into the column load
-xcfilter vbn vss cap_cmim w=115u l=115u
+* 66 um square, 6.5 pF: with the degenerated reference the vbn pole sits near 100 kHz, so
+* the reference's thermal noise is mostly gone in the CDS band. A larger cap slows the bias
+* start-up past the first row, because only the 1 uA reference charges it.
+xcfilter vbn vss cap_cmim w=66u l=66u
 
 * PMOS reference, 2 uA
 * We leave this leg without a cascode on purpose. Cascoding it from vbc, which is itself
 * fed from vbp, gives the bias a second operating point with no current at all.
 * 8/4 um as four NMOS units: 2 uA from the 1 uA reference
-xnp vbp vbn vss vss sg13_hv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xnp vbp vbn np_tail vss sg13_hv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* 345 squares, about 70 kohm at 2 uA
+xrnp np_tail vss vss rppd w=0.5u l=172.5u b=0
 * 8/2 um as two 4/2 um fingers, the unit of every PMOS source at 1 uA a finger
 xpref vbp vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * 57.7 um square, 5 pF to vdd: the buffer's second stage copies this leg 16 times, so its noise

@@ -2,10 +2,10 @@
 .subckt cds col shr shr_n shs shs_n colr colr_n cols cols_n bus vdd vss
 
 * Holds
-* 44.6 um square, 3 pF: low kT/C, and a share of about 0.86 against the 0.5 pF bus
-xcr hr vss cap_cmim w=44.6u l=44.6u
+* 51.6 um square, 4 pF: low sampled noise, and a share of about 0.88 against the 0.5 pF bus
+xcr hr vss cap_cmim w=51.6u l=51.6u
 * as xcr
-xcs hs vss cap_cmim w=44.6u l=44.6u
+xcs hs vss cap_cmim w=51.6u l=51.6u
 
 * Reset sample, col to hr
 * 1/0.5 um: small, since the hold settles through the pixel follower anyway
