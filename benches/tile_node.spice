@@ -1,0 +1,72 @@
+* Integration-node capacitance of the extracted tile's pixel (0,0)
+.include benches/detector.spice
+.include spice/column_load.spice
+.include spice/bias.spice
+
+* Supplies and references
+vsupply vdd 0 {vdd}
+vreset_source vrst_source 0 2.6
+rreset vrst_source vrst 100
+creset vrst 0 10p
+vcommon_source com_source 0 1.7
+rcommon com_source com 100
+ccommon com 0 10p
+iref vdd iref 1u
+rref vdd iref 100meg
+cref vdd iref 1p
+
+* Controls
+* Reset and range are closed at t = 0, so the operating point finds the
+* low-gain capacitor driven rather than floating.
+vrow_source rs_source 0 {vdd}
+rrow rs_source rs 1k
+vreset_n_source rst_n_source 0 pwl(0 0 2u 0 2.05u {vdd})
+rreset_n rst_n_source rst_n 1k
+vhigh_gain_source hg_n_source 0 pwl(0 0 0.5u 0 0.55u {vdd})
+rhigh_gain hg_n_source hg_n 1k
+voff off 0 0
+
+* High-gain charge step, 2000 e- (0.2 nA for 1.6 us) from 5 us
+vstep_source step_source 0 pwl(0 0 5u 0 5.01u 0.2 6.61u 0.2 6.62u 0)
+rstep step_source step 1k
+
+xbias iref vbn vbc vbp vdd 0 bias
+
+* Tile with the detector on pixel (0,0); rows 1 to 3 are held off and in reset
+xprobe probe probe01 probe02 probe03 probe10 probe11 probe12 probe13
++ probe20 probe21 probe22 probe23 probe30 probe31 probe32 probe33
++ col_probe col_probe1 col_probe2 col_probe3 rs off off off rst_n 0 0 0
++ hg_n vrst vdd 0 pixel_tile
+xprobe_detector probe com step detector
+xprobe_load col_probe vbn vbc 0 column_load
+
+* The same tile without the detector, the same charge injected directly
+xbare bare bare01 bare02 bare03 bare10 bare11 bare12 bare13
++ bare20 bare21 bare22 bare23 bare30 bare31 bare32 bare33
++ col_bare col_bare1 col_bare2 col_bare3 rs off off off rst_n 0 0 0
++ hg_n vrst vdd 0 pixel_tile
+gbare bare com step 0 1n
+xbare_load col_bare vbn vbc 0 column_load
+
+.control
+set num_threads=1
+save v(probe) v(bare) v(col_probe) v(step)
+tran 10n 8.5u 0 20n
+meas tran probe_before find v(probe) at=4.9u
+meas tran probe_after find v(probe) at=8u
+meas tran bare_before find v(bare) at=4.9u
+meas tran bare_after find v(bare) at=8u
+meas tran column_before find v(col_probe) at=4.9u
+meas tran column_after find v(col_probe) at=8u
+meas tran step_integral integ v(step) from=4.5u to=8u
+let step_charge = step_integral*1n
+let c0_ff = 1e15*step_charge/(probe_before-probe_after)
+let cg_ff = 1e15*step_charge/(bare_before-bare_after)
+let follower_gain = (column_before-column_after)/(probe_before-probe_after)
+let detector_bias_v = probe_before-1.7
+echo "c0_ff = $&c0_ff"
+echo "cg_ff = $&cg_ff"
+echo "follower_gain = $&follower_gain"
+echo "detector_bias_v = $&detector_bias_v"
+.endc
+.end
