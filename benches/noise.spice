@@ -9,7 +9,7 @@ creset vrst 0 10p
 vcommon_source com_source 0 1.7
 rcommon com_source com 100
 ccommon com 0 10p
-vvpre_source vpre_source 0 1.0
+vvpre_source vpre_source 0 0.5
 rvpre vpre_source vpre 100
 cvpre vpre 0 10p
 iref vdd iref 1u
@@ -30,13 +30,39 @@ roff off_source off 1k
 vnode_level node_level 0 2.6
 vcolumn_level column_level 0 1.43
 
-* Sampling: pixel selected, reset off, high gain, shr closed onto the reset hold
-xsample_pixel sample_int sample_col on on on vrst vdd 0 pixel
+* Sampling: pixel (0,0) of the drawn tile selected, reset off, high gain, shr closed
+* onto the reset hold. Row 0's other pixels are held and loaded the same way, and
+* rows 1 to 3 sit deselected in reset.
+xsample_tile sample_int sample01 sample02 sample03 sample10 sample11 sample12 sample13
++ sample20 sample21 sample22 sample23 sample30 sample31 sample32 sample33
++ sample_col sample_col1 sample_col2 sample_col3 on 0 0 0 on 0 0 0 on vrst vdd 0 pixel_tile
 xsample_detector sample_int com off detector
 lsample_int node_level sample_int 1e15
-lsample_clg node_level xsample_pixel.lg 1e15
+lsample_int1 node_level sample01 1e15
+lsample_int2 node_level sample02 1e15
+lsample_int3 node_level sample03 1e15
+* Every low-gain plate floats behind its open range switch, so each is held too.
+lsample_clg00 node_level xsample_tile.xp00.lg 1e15
+lsample_clg01 node_level xsample_tile.xp01.lg 1e15
+lsample_clg02 node_level xsample_tile.xp02.lg 1e15
+lsample_clg03 node_level xsample_tile.xp03.lg 1e15
+lsample_clg10 node_level xsample_tile.xp10.lg 1e15
+lsample_clg11 node_level xsample_tile.xp11.lg 1e15
+lsample_clg12 node_level xsample_tile.xp12.lg 1e15
+lsample_clg13 node_level xsample_tile.xp13.lg 1e15
+lsample_clg20 node_level xsample_tile.xp20.lg 1e15
+lsample_clg21 node_level xsample_tile.xp21.lg 1e15
+lsample_clg22 node_level xsample_tile.xp22.lg 1e15
+lsample_clg23 node_level xsample_tile.xp23.lg 1e15
+lsample_clg30 node_level xsample_tile.xp30.lg 1e15
+lsample_clg31 node_level xsample_tile.xp31.lg 1e15
+lsample_clg32 node_level xsample_tile.xp32.lg 1e15
+lsample_clg33 node_level xsample_tile.xp33.lg 1e15
 isample_probe 0 sample_int dc 0 ac 1
 xsample_load sample_col vbn vbc 0 column_load
+xsample_load1 sample_col1 vbn vbc 0 column_load
+xsample_load2 sample_col2 vbn vbc 0 column_load
+xsample_load3 sample_col3 vbn vbc 0 column_load
 * cols and pre are closed only to give the signal hold a DC level
 xsample_cds sample_col on off off on off on on off sample_bus vdd 0 cds
 xsample_precharge sample_bus on off vpre vdd 0 precharge

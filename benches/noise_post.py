@@ -10,7 +10,7 @@ from readout import measure, report
 CDS_INTERVAL_S = 24e-6
 # The reset and signal levels are read 10 ticks of 0.5 us apart
 READ_INTERVAL_S = 5e-6
-FOLLOWER = ".xsample_pixel.xfollow."
+SAMPLE_TILE = "xsample_tile"
 BUFFER = ".xread_buffer."
 FIGURES = ("c0_ff", "sample_gain", "read_cap_pf", "bus_cap_pf", "buffer_gain", "rppd_ohm", "rppd_psd")
 
@@ -110,7 +110,30 @@ def deck_figures(log):
     return figures
 
 
-def shares(run, start, figures):
+def follower_key(netlist):
+    """Instance path of pixel (0,0)'s follower in the sampling tile. The extracted
+    tile renumbers its devices, so the follower is found as the NMOS whose gate is
+    the pixel's integration node."""
+    lines = Path(netlist).read_text().lower().splitlines()
+    try:
+        start = next(i for i, line in enumerate(lines) if line.split()[:2] == [".subckt", "pixel_tile"])
+    except StopIteration:
+        raise NoiseError(f"{netlist}: no pixel_tile subcircuit") from None
+    found = []
+    for line in lines[start + 1:]:
+        fields = line.split()
+        if fields[:1] == [".ends"]:
+            break
+        if len(fields) > 5 and fields[0].startswith("x") and fields[5] == "sg13_hv_nmos" and fields[2] == "int00":
+            found.append(f".{SAMPLE_TILE}.{fields[0]}.")
+        if fields[:1] == ["xp00"] and fields[-1] == "tile_pixel":
+            found.append(f".{SAMPLE_TILE}.xp00.xfollow.")
+    if len(found) != 1:
+        raise NoiseError(f"{netlist}: {len(found)} followers on int00 of pixel_tile")
+    return found[0]
+
+
+def shares(run, start, figures, follower_at):
     freq, sample = load_raw(run / f"noise_sample_{start}.raw")
     read_freq, read = load_raw(run / f"noise_read_{start}.raw")
     precharge_freq, precharge = load_raw(run / "noise_precharge.raw")
@@ -125,8 +148,8 @@ def shares(run, start, figures):
     # sampling configuration at the reset hold
     # The holds share is everything else sampled there: column load, bias, row
     # select, the shr switch and the detector's dark current.
-    follower = group_psd(sample, FOLLOWER)
-    flicker = flicker_psd(sample, FOLLOWER)
+    follower = group_psd(sample, follower_at)
+    flicker = flicker_psd(sample, follower_at)
     result = {
         "noise_follower_thermal_e": cds_rms(freq, follower - flicker, CDS_INTERVAL_S) / hold_v_per_e,
         "noise_follower_flicker_e": cds_rms(freq, flicker, CDS_INTERVAL_S) / hold_v_per_e,
@@ -153,8 +176,9 @@ def main():
     if not 0.95 < rppd_ratio < 1.05:
         raise NoiseError(f"rppd noise is {rppd_ratio:.3f} of 4kTR")
 
-    total, result, out_v_per_e = shares(run, "10hz", figures)
-    high_start_total, _, _ = shares(run, "100hz", figures)
+    follower_at = follower_key(run / "cells.spice")
+    total, result, out_v_per_e = shares(run, "10hz", figures, follower_at)
+    high_start_total, _, _ = shares(run, "100hz", figures, follower_at)
 
     # An estimate: ngspice has no periodic noise analysis, so the sampled circuit is
     # solved as its sampling and read configurations, each weighted by the CDS transfer.

@@ -9,7 +9,7 @@ creset vrst 0 10p
 vcommon_source com_source 0 1.7
 rcommon com_source com 100
 ccommon com 0 10p
-vprecharge_source vpre_source 0 1.0
+vprecharge_source vpre_source 0 0.5
 rprecharge vpre_source vpre 100
 cprecharge vpre 0 10p
 iref vdd iref 1u
@@ -47,20 +47,27 @@ rramp ramp_source ramp 1k
 * Bias
 xbias iref vbn vbc vbp vdd 0 bias
 
-* High-gain probe with the detector
-xprobe_pixel node_probe col_probe on rst_n hg_n vrst vdd 0 pixel
+* High-gain probes on row 0 of one drawn tile
+* Pixel (0,0) has the detector, pixel (0,1) takes the same charge directly.
+xprobe_tile node_probe node_bare probe02 probe03 probe10 probe11 probe12 probe13
++ probe20 probe21 probe22 probe23 probe30 probe31 probe32 probe33
++ col_probe col_bare col_probe2 col_probe3 on 0 0 0 rst_n 0 0 0 hg_n vrst vdd 0 pixel_tile
 xprobe_detector node_probe com step detector
-xprobe_load col_probe vbn vbc 0 column_load
-
-* High-gain probe without the detector, the same charge injected directly
-xbare_pixel node_bare col_bare on rst_n hg_n vrst vdd 0 pixel
 gbare node_bare com step 0 1n
+xprobe_load col_probe vbn vbc 0 column_load
 xbare_load col_bare vbn vbc 0 column_load
+xprobe_load2 col_probe2 vbn vbc 0 column_load
+xprobe_load3 col_probe3 vbn vbc 0 column_load
 
-* Low-gain chain in track mode
-xpixel int col rs rst_n lg_n vrst vdd 0 pixel
+* Low-gain chain in track mode, on pixel (0,0) of a second tile
+xtile int chain01 chain02 chain03 chain10 chain11 chain12 chain13
++ chain20 chain21 chain22 chain23 chain30 chain31 chain32 chain33
++ col col_chain1 col_chain2 col_chain3 rs 0 0 0 rst_n 0 0 0 lg_n vrst vdd 0 pixel_tile
 xdetector int com ramp detector
 xload col vbn vbc 0 column_load
+xload1 col_chain1 vbn vbc 0 column_load
+xload2 col_chain2 vbn vbc 0 column_load
+xload3 col_chain3 vbn vbc 0 column_load
 xcds col on off free free_n on off free free_n bus vdd 0 cds
 xprecharge bus off on vpre vdd 0 precharge
 xbus bus 0 cparasitic c=0.5p

@@ -2,9 +2,10 @@ Design notes
 ============
 
 Each entry is a failure met while building the column, with its cause and the
-fix. Every figure is from the schematic. Where an entry names no project
-bench, the figure comes from a short check of that block alone, run while
-designing and not kept in the project.
+fix. Figures are from the schematic unless an entry says they come from the
+extracted pixel tile. Where an entry names no project bench, the figure comes
+from a short check of that block alone, run while designing and not kept in
+the project.
 
 Pixel and detector
 ------------------
@@ -30,6 +31,36 @@ bench detector uses 1 aA, a good SWIR diode at room temperature.
 A 20 ms dark transient of the pixel drifted -0.067 V/s at tt with
 gmin = 1e-15, and -0.0015 V/s with 1e-18 and 1e-21 alike, so 1e-18 leaves
 the devices' own leakage in charge. The configuration sets gmin = 1e-18.
+
+Pixel tile
+----------
+
+**Bump beside the low-gain capacitor.** The first floorplan put the bump pad
+next to the MIM. Its TopMetal2 then coupled 0.34 fF to its own lg plate and
+0.22 fF to the right-hand neighbour's, which the pixels of the last column
+lack. C_0 was 15.29 fF, over the 15 fF budget, and the integration-node
+capacitance spread by 6.6% across the tile (``signoff extract`` on the tile,
+charge-step bench). The bump now sits in the opposite corner of the pixel,
+diagonal to every capacitor plate. The shared PMOS drain, the follower gate
+and the bump's via stack stand in one column with about 1.4 um of Metal1 on
+int. Coupling to its own lg fell to 0.035 fF.
+
+**Bottom row short of the rails below it.** Magic's coupling halo lets each
+bump see the rails of the row below, which the bottom row did not have, so
+its integration node read 2.4% less than the others. The tile now carries a
+strip of edge rails under its bottom row. The 16 integration nodes carry
+2.418 to 2.423 fF of wiring, a spread of 0.23% (extracted tile).
+
+**Notch on Metal1.** The vrst strap left a 0.08 um notch against the n-tap's
+own Metal1 (M1.b, 0.18 um). The strap now covers the tap's Metal1 edge. No
+other rule fired on the pixel or the tile. The ThickGateOx, n-well and
+buried-layer clearances of the pixel were drawn to the kit's rules from the
+start.
+
+**Floating low-gain plates in the noise bench.** With the tile in the noise
+bench, every one of its 16 low-gain plates floats behind an open range
+switch, and the operating point failed with "timestep too small". Each plate
+is now held through its own 1 PH inductor, as the single pixel's was.
 
 Column operating point
 ----------------------
@@ -86,6 +117,33 @@ Miller capacitor (in place of 10 pF) trims the buffer's noise bandwidth while
 its unity-gain frequency stays at 1.30 MHz or more. The estimate is now
 14.07 e- (noise bench, ss, 85 C). A longer nulling resistor did not help, and
 a 20 pF, 64 uA buffer could no longer reach vpre in one precharge tick.
+
+**Read-noise margin for the drawn pixel.** At 14.07 e- (noise bench, ss,
+85 C) the read noise sat within 10% of its 15 e- limit, and the drawn pixel
+was expected to add capacitance on int. With the bench bus on the column's
+0.5 V precharge it read 14.06 e-. Its largest parts were the follower
+(8.2 e-, of which 6.5 e- of 1/f noise), the column load's sink (7.1 e-) and
+the bias reference (3.9 e-). The sink, 6/4 um at 1.5 uA, had a higher gm
+than the follower that drives it. We made three changes in turn, each run on
+the noise bench at ss and 85 C:
+
+#. Every NMOS mirror leg (reference, column load, vbp leg) drops 0.2 V on an
+   rppd under its source. The holds share fell from 8.3 to 5.0 e- and the
+   total to 12.32 e-. The load now keeps 1% of its current down to 0.35 V
+   on col at ss, -40 C (0.25 V before), and the ramp bench's full well at
+   ss did not move.
+#. Holds of 4 pF in place of 3 pF cut every sampled share and raise the hold
+   to bus sharing from 0.85 to 0.89. The total fell to 11.42 e-.
+#. The degenerated reference charged the 20 pF vbn filter so slowly that
+   the load current was still 5.2% low at tt (11.6% at ss) when the first
+   row started at 30 us. The dark frame then read 5.5 mV and the pattern
+   error was 3.47% (column bench, tt). A 6.5 pF filter settles the current
+   to 0.005% by 30 us at ss and costs 0.08 e- (11.50 e-). The column bench
+   at tt is back to a pattern error of 0.37%.
+
+With the extracted tile in the noise bench the estimate is 11.56 e- (noise
+bench, ss, 85 C, extracted pixel (0,0)). A 5% step of the reference current
+settles with no overshoot at the three corners.
 
 Level shifter and sequencer
 ---------------------------

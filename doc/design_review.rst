@@ -4,8 +4,9 @@ Design review
 Each row below is a failing case found by working the column's plan through
 by hand before design work, at its worst corner and with real loads. The
 table gives its severity, the change it caused and the test or run that now
-covers it. Rows 12 and 13 come from a second reading of the plan. A row whose
-test does not exist yet names the open item in ``signoff/pending`` that
+covers it. Rows 12 and 13 come from a second reading of the plan, and rows 14
+to 19 from a reading of the first landed column and of the tile's plan. A row
+whose test does not exist yet names the open item in ``signoff/pending`` that
 holds it.
 
 .. list-table::
@@ -85,8 +86,9 @@ holds it.
      - Full well is an extracted figure, but the ramp bench used the
        schematic pixel.
      - blocks the full-well row as written
-     - Once the tile exists, the ramp bench takes its active pixel.
-     - open (``pixel_tile_layout``)
+     - The ramp bench takes its low-gain chain and its C_0 and C_G probes
+       from the drawn tile.
+     - ramp bench on the tile extracted in the same run, every corner
    * - 10
      - The range ratio moves by about 7.3% at the capacitor corners, as only
        the low-gain node holds a MIM.
@@ -118,6 +120,57 @@ holds it.
        or a DRC error could pass on schematic pixels.
      - a faulty tile can be released
      - The tile gets a configuration of kind analog of its own, and the
-       column and ramp benches take the netlist extracted in the same run,
-       failing when it is missing.
-     - open (``tile_analog_configuration``)
+       column, ramp and noise benches take the netlist extracted in the same
+       run, failing when it is missing.
+     - ``signoff/tile.toml`` (DRC, LVS, extraction, ``tile_node_capacitance``
+       and the planted fault ``well_tap_on_vdd``); ``pixel_tile`` with its
+       layout in ``signoff/readout.toml``
+   * - 14
+     - The read noise is 14.07 e- against 15 e- at ss and 85 C, within 10%
+       of its limit, and the drawn pixel adds capacitance on int, so the
+       estimate in electrons rises.
+     - blocks the read-noise row once extracted
+     - Degenerated NMOS mirrors in the bias and the column load, 4 pF holds,
+       6.5 pF vbn filter. 11.56 e- on the extracted pixel.
+     - noise bench on the extracted tile at ss and 85 C; column bench for
+       the bias start-up
+   * - 15
+     - The noise and ramp benches precharge the bus to 1.0 V while the column
+       runs vpre at 0.5 V.
+     - a figure from the wrong operating point
+     - Both benches take 0.5 V.
+     - noise and ramp benches
+   * - 16
+     - The bench detector's comment gave a 1 fA saturation current over a
+       model of 1 aA, and the pixel's sizing comments followed their
+       devices.
+     - false or misplaced comments
+     - Comments corrected and placed above their devices.
+     - reading
+   * - 17
+     - The RC filter on vbn sits inside the reference's diode loop, so a
+       second-order response was suspected.
+     - none
+     - None. A 5% reference step settles with no overshoot at the three
+       corners, after the degeneration too.
+     - a step on the bias alone, run while designing and not kept in the
+       project
+   * - 18
+     - Kit PCells at their minimum spacings break TGO.e between separate
+       ThickGateOx boxes, and ntap1's well and buried layer break NW.e1 and
+       NBL.e inside the thick oxide.
+     - blocks the tile's DRC
+     - One ThickGateOx rectangle per pixel to its boundary. The n-tap sits
+       on the side of the well away from the NMOS and the p-tap, with the
+       0.62, 1.0 and 0.5 um clearances.
+     - tile DRC in ``signoff/tile.toml``, zero errors
+   * - 19
+     - A bump over or beside the low-gain MIM couples int to lg, which adds
+       to C_G in high gain, and pixels at the tile's edge miss their
+       neighbours' coupling, so the pixels differ.
+     - gain spread, C_0 over budget
+     - The bump sits diagonal to every capacitor plate, int is wired inside
+       the pixel, and edge rails run under the bottom row. The wiring on
+       the 16 nodes agrees within 0.23%.
+     - ``tile_node_capacitance`` in ``signoff/tile.toml``; extraction of the
+       tile

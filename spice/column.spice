@@ -29,10 +29,14 @@ xline_rst rst_n vss cparasitic c=30f
 xline_lg  lg_n vss cparasitic c=60f
 
 * pixels
-xpix0  det   col rs  rst_n lg_n vrst vdd vss pixel
-xpix1  int1  col vss vss   lg_n vrst vdd vss pixel
-xpix2  int2  col vss vss   lg_n vrst vdd vss pixel
-xpix3  int3  col vss vss   lg_n vrst vdd vss pixel
+* Column 0 of the drawn tile holds rows 0 to 3, the active pixel among them. The
+* tile's other three columns carry their own loads, as their columns would.
+xtile det tile01 tile02 tile03 tile10 tile11 tile12 tile13 tile20 tile21 tile22 tile23
++ tile30 tile31 tile32 tile33 col col1 col2 col3 rs vss vss vss rst_n vss vss vss
++ lg_n vrst vdd vss pixel_tile
+xload1 col1 vbn vbc vss column_load
+xload2 col2 vbn vbc vss column_load
+xload3 col3 vbn vbc vss column_load
 xpix4  int4  col vss vss   lg_n vrst vdd vss pixel
 xpix5  int5  col vss vss   lg_n vrst vdd vss pixel
 xpix6  int6  col vss vss   lg_n vrst vdd vss pixel
