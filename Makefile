@@ -8,7 +8,7 @@ SEQUENCER_RTL = rtl/sequencer.sv rtl/sequencer_cosim.sv
 
 .PHONY: build cosim-check test-rtl
 
-build: build/sequencer_cosim.vvp cosim-check
+build: build/sequencer_cosim.vvp cosim-check build/gds/pixel_tile.gds
 
 # The deck reaches this file as $ROOT/build/sequencer_cosim.vvp. Keep its name in lower
 # case, because ngspice lowers the case of sim_args.
@@ -30,6 +30,21 @@ build/tb_sequencer_cosim.vvp: $(SEQUENCER_RTL) tests/rtl/tb_sequencer_cosim.sv
 test-rtl: build/tb_sequencer_cosim.vvp
 	$(VVP) -n build/tb_sequencer_cosim.vvp
 
+# Pixel tile layout, drawn under a Python that has the klayout module
+
+PYTHON_EXE ?= python3
+
+.PHONY: gds tile-png
+
+gds: build/gds/pixel_tile.gds
+
+build/gds/pixel_tile.gds: layout/pixel_tile.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/pixel_tile.py $@
+
+tile-png: build/gds/pixel_tile.gds layout/plot_tile.py
+	$(PYTHON_EXE) layout/plot_tile.py build/gds/pixel_tile.gds doc/pixel_tile.png
+
 # Set-up, the typical column run and the whole check
 
 PYTHON ?= python3
@@ -48,6 +63,11 @@ build/.deps: requirements.txt
 column: build deps
 	signoff sim signoff/readout.toml column --corner tt_3v3_27c --samples 0
 	$(PYTHON) -m readout.plot $(COLUMN_RUN)/column.txt doc/column_frames.png
+
+# Short benches at the crossings of the corners, outside CI, on 3 cores at most
+.PHONY: crossings
+crossings: build
+	$(PYTHON) -m benches.crossings --jobs 3
 
 pytest: build deps
 	$(PYTHON) -m pytest -q tests
