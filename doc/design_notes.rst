@@ -155,3 +155,19 @@ PMOS gave only 1.65 times the pull-up current at ss, -40 C with 1.08 V in and
 **d_cosim output at time zero.** The cosimulated outputs read 0 for the
 first few nanoseconds of a run, which pulses the pixel reset. Benches measure
 from just before the first row.
+
+Corners
+-------
+
+**Crossings.** ``make crossings`` runs the column, ramp, noise and loop
+benches once at six crossings of the ranges (slow and fast transistors at
+the other end of supply and temperature, and each against the other
+passives), on the extracted tile. Its table is doc/crossings.rst. No row
+that the locked configuration holds missed there. The buffer's unity-gain
+frequency falls to 1.04 MHz at ss, 3.0 V, 85 C (loop bench, crossing 2),
+under the 1.2 MHz of its budget, because its input pair works near weak
+inversion and loses gm when hot. The 1 V step still settles to 0.1 mV in
+2.4 us of the 4 us read, and the phase margin is 86.6 deg there, so we keep
+the buffer. The read noise misses the 8 e- stretch target at every
+crossing (9.0 to 12.0 e-).
+

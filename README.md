@@ -4,10 +4,10 @@ The readout column of a short-wave infrared imager that is hybridised to a
 low-capacitance photodiode array at 15 um pitch, on IHP SG13G2 (sg13_hv MOS,
 cap_cmim and rppd). Each pixel is a source follower per detector (SFD): the
 photodiode's charge lands on an integration node that holds only the diode,
-its bump pad and about 4.4 fF of gate, junction and wire, so one electron
-moves the output by about 8 uV in the high-gain range. A 40 fF MIM switched
+its bump pad and about 4.7 fF of gate, junction and wire, so one electron
+moves the output by about 8.4 uV in the high-gain range. A 40 fF MIM switched
 onto the node gives a low-gain range with a deep well. The column samples
-each pixel just after reset and again after integration on two 3 pF holds,
+each pixel just after reset and again after integration on two 4 pF holds,
 reads both levels out through a unity-gain buffer into 20 pF, and the
 correlated double sample (CDS) is their difference.
 
@@ -20,8 +20,8 @@ current constant through the read as in its §3.7.
  detector |-- range PMOS -- CLG 40 fF
           +-- int -- follower NMOS -- row select --+-- col -- cascoded load (1.5 uA)
                         16 pixels, row 0 active    |
-                                                   +-- shr -- CR 3 pF -- colr --+
-                                                   +-- shs -- CS 3 pF -- cols --+-- bus (0.5 pF)
+                                                   +-- shr -- CR 4 pF -- colr --+
+                                                   +-- shs -- CS 4 pF -- cols --+-- bus (0.5 pF)
                                                                                 |
                             precharge to vpre ----------------------------------+
                             buffer, two-stage Miller, unity gain -- out -- 50 ohm -- 20 pF
@@ -31,50 +31,90 @@ current constant through the read as in its §3.7.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, printed
-by `signoff run signoff/readout.toml` (the run named in each row). No layout
-is drawn yet, so no figure is from an extracted netlist, and none is from the
-model, which is not built yet. Rows that are not met, or whose bench is not
-built, are listed in `signoff/pending`.
+The figures below come from one whole run, `signoff run signoff/readout.toml`
+on the committed design, and from `signoff run signoff/tile.toml` for the
+tile alone. The column, ramp and noise benches hold the drawn pixel tile as
+Magic extracts it in the same run, so their figures are from the extracted
+tile with the other blocks on the schematic (with estimated wire loads). The
+loop bench holds only the bias and the buffer, which are schematic. No
+figure is from the model, which is not built yet. Rows that are not met, or
+whose bench is not built, are listed in `signoff/pending`.
 
 | Row | Limit | Figure | Where (worst) | From | Run |
 |---|---|---|---|---|---|
-| function_typical | pattern error at most 5% | 0.37% | tt_3v3_27c | schematic | column bench |
-| function_all_corners | pattern error at most 5% | 0.42% (0.30 to 0.42) | ff_3v6_85c | schematic | column bench |
-| hg_conversion_gain | at least 5 uV/e-, extracted | 8.09 uV/e- (8.09 to 8.32) | ss_3v0_m40c | schematic; the extracted tile is open | column bench |
-| lg_full_well | at least 120 ke- at 3.0 V, extracted | 381 ke- (381 to 561) | ff_3v6_85c at 3.0 V | schematic; the extracted tile is open | ramp bench |
-| lg_nonlinearity | at most 2% | 0.89% (0.66 to 0.89) | ss_3v0_m40c | schematic | ramp bench |
-| hg_read_noise | at most 15 e- rms at 85 C, slow | 14.1 e- rms, an estimate | ss_3v0_m40c at 85 C | schematic, .noise plus sampled kT/C | noise bench |
-| hg_gain_sigma | sigma/mean at most 2% | 0.32% | tt_3v3_27c, 30 seeds | schematic | column bench |
-| column_offset_sigma | sigma at most 1 mV | 50 uV | tt_3v3_27c, 30 seeds | schematic | column bench |
-| supply_power | at most 0.8 mW | 0.189 mW | tt_3v3_27c | schematic | column bench |
-| buffer_phase_margin | at least 60 deg | 78.1 deg (78.1 to 96.0) | ff_3v6_85c | schematic | loop bench |
+| function_typical | pattern error at most 5% | 0.33% | tt_3v3_27c | extracted tile | column bench |
+| function_all_corners | pattern error at most 5% | 0.38% (0.27 to 0.38) | ff_3v6_85c | extracted tile | column bench |
+| hg_conversion_gain | at least 5 uV/e-, extracted | 8.38 uV/e- (8.38 to 8.39) | ss_3v0_m40c | extracted tile | column bench |
+| lg_full_well | at least 120 ke- at 3.0 V, extracted | 406 ke- (406 to 481) | ff_3v6_85c at 3.0 V | extracted tile | ramp bench |
+| lg_nonlinearity | at most 2% | 0.67% (0.64 to 0.67) | tt_3v3_27c | extracted tile | ramp bench |
+| hg_read_noise | at most 15 e- rms at 85 C, slow | 11.6 e- rms, an estimate | ss_3v0_m40c at 85 C | extracted tile, .noise plus sampled kT/C | noise bench |
+| hg_gain_sigma | sigma/mean at most 2% | 0.42% | tt_3v3_27c, 30 seeds | extracted tile | column bench |
+| column_offset_sigma | sigma at most 1 mV | 40 uV | tt_3v3_27c, 30 seeds | extracted tile | column bench |
+| supply_power | at most 0.8 mW | 0.194 mW | tt_3v3_27c | extracted tile | column bench |
+| buffer_phase_margin | at least 60 deg | 77.4 deg (77.4 to 95.1) | ff_3v6_85c | schematic | loop bench |
 | model_agreement | at most 3% | not measured | | model not built | open |
 | sequencer_bench, sequencer_reset_unknowns | no failure, no unknown | not measured | | logic bench not built | open |
 | sequencer_routing, sequencer_setup_slack, sequencer_hold_slack | no violation, no negative slack | not measured | | flow not built | open |
-| hg_read_noise_stretch (stretch) | at most 8 e- rms | 14.1 e- rms, missed | ss_3v0_m40c at 85 C | schematic | noise bench |
-| range_ratio_stretch (stretch) | within 5% of typical | not measured; the column bench's ratio is 3.78 to 4.27 | | model not built | open |
+| hg_read_noise_stretch (stretch) | at most 8 e- rms | 11.6 e- rms, missed | ss_3v0_m40c at 85 C | extracted tile | noise bench |
+| range_ratio_stretch (stretch) | within 5% of typical | not measured; the column bench's ratio is 3.88 to 4.45 | | model not built | open |
 
-Other figures of the same runs: C_G 4.39 fF and C_0 13.9 fF at 0.9 V
-detector bias (ramp bench, tt, against budgets of 5.5 and 15 fF), low-gain
-gain 2.04 uV/e- (column bench, tt), buffer unity-gain frequency 1.30 to
-1.62 MHz and 1 V step settling to 0.1 mV in 1.8 to 2.2 us (loop bench), and
-a gap of 498 ns between pre turning off and colr or cols turning on at every
-corner (sequencer bench).
+Other figures of the same runs: C_0 14.12 to 14.21 fF and C_G 4.65 to
+4.69 fF at 0.9 V detector bias (ramp bench, extracted tile, against budgets
+of 15 and 5.5 fF), low-gain gain 1.88 to 2.16 uV/e- (column bench, extracted
+tile), and buffer unity-gain frequency 1.26 to 1.57 MHz with a 1 V step
+settling to 0.1 mV in 1.8 to 2.2 us (loop bench, schematic). The read-noise
+estimate splits into the follower's 1/f noise (6.3 e-), the buffer (6.6 e-),
+the load and bias on the holds (4.6 e-), the follower's thermal noise
+(4.3 e-) and the select and precharge switches (3.3 e-). The supply power
+includes the loads of the tile's three other columns (15 uW).
 
-Not run yet: the crossings of the corners that the specification's ranges
-allow (slow and cold, fast and hot at low supply, passives against
-transistors), the model, the logic bench and flow, and the planted faults.
-Each stands as a row in `signoff/pending`.
+The tile alone (`signoff/tile.toml`) is clean in the kit's DRC deck, matches
+its schematic in LVS, and has a C_0 of 14.12 to 14.18 fF on its extracted
+netlist (tile_node bench, limit 15 fF).
+
+The short benches were also run once at six crossings of supply,
+temperature and process (`make crossings`, outside CI), on the extracted
+tile. No row that the locked configuration holds missed there. The table is
+doc/crossings.rst.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. The
-column is at `SIGNOFF OPEN`: what is open is in `signoff/pending`.
+column is at `SIGNOFF OPEN`: what is open is in `signoff/pending`. The tile
+is at `SIGNOFF PASS`.
+
+## Pixel tile
+
+![Pixel tile, 4 x 4 pixels at 15 um](doc/pixel_tile.png)
+
+`layout/pixel_tile.py` draws 16 pixels at 15 um pitch from the kit's PCells
+(pmosHV, nmosHV, cmim, ntap1, ptap1) into build/gds/pixel_tile.gds, and
+`spice/pixel_tile.spice` is its schematic. Each pixel has its reset and range
+PMOS in an n-well on vrst, the follower and row select, the 5.1 um low-gain
+MIM and a bump pad. The bump is a TopMetal2 square with a Passiv opening
+(no pad marker), placed diagonal to every MIM plate so that int couples
+little to lg. The rails run across the pixel on Metal3 (Metal4 for vss)
+under the MIM, and the column lines run down on Metal2. A strip of edge
+rails under the bottom row gives it the same surroundings as the others, so
+the wiring on the 16 integration nodes agrees within 0.23%.
+
+| Port | Count | Use |
+|---|---|---|
+| int00 to int33 | 16 | bump pad of the pixel in row r, column c (int<r><c>) |
+| col0 to col3 | 4 | column lines |
+| rs0 to rs3 | 4 | row select, one a row |
+| rst_n0 to rst_n3 | 4 | reset, active low, one a row |
+| lg_n | 1 | range switch, active low, shared |
+| vrst, vdd, vss | 3 | reset rail and n-well, supply, ground |
+
+In the column bench, column 0 of the tile stands for rows 0 to 3 of the
+column, with the active pixel in row 0, and the tile's other three columns
+get their own loads. The ramp and noise benches take pixel (0,0) of a tile.
 
 ## Blocks
 
 | Block | File | Ports |
 |---|---|---|
 | Pixel | spice/pixel.spice | int col rs rst_n lg_n vrst vdd vss |
+| Pixel tile (drawn) | spice/pixel_tile.spice, layout/pixel_tile.py | int00 to int33, col0 to col3, rs0 to rs3, rst_n0 to rst_n3, lg_n vrst vdd vss |
 | Column load | spice/column_load.spice | col vbn vbc vss |
 | CDS stage | spice/cds.spice | col shr shr_n shs shs_n colr colr_n cols cols_n bus vdd vss |
 | Bus precharge | spice/precharge.spice | bus pre pre_n vpre vdd vss |
@@ -87,7 +127,9 @@ column is at `SIGNOFF OPEN`: what is open is in `signoff/pending`.
 The column holds 16 pixels with row 0 active and the other rows deselected
 and held in reset, the load, the CDS stage, the precharge, the buffer, the
 bias and eight level shifters, each behind one kit buffer cell
-(sg13g2_buf_1). `det` is the bump of the active pixel.
+(sg13g2_buf_1). Rows 0 to 3 are column 0 of the drawn tile, and rows 4 to 15
+are schematic pixels with estimated wire loads. `det` is the bump of the
+active pixel.
 
 ## Sequence
 
@@ -124,6 +166,7 @@ from bit 0).
 | noise | benches/noise.spice | .noise of the sampling and read configurations, CDS-weighted, plus sampled kT/C: read_noise_e (an estimate) and each share |
 | loop | benches/loop.spice | the buffer in unity gain into 50 ohm and 20 pF: phase_margin_deg, ugf_mhz, settle_us |
 | sequencer | benches/sequencer.spice | one row through d_cosim, kit buffers and level shifters: the time of every edge, the gap between pre and colr or cols |
+| tile_node | benches/tile_node.spice | the extracted tile alone (signoff/tile.toml): c0_ff, cg_ff and follower_gain of pixel (0,0) from a charge step |
 
 The bench detector (benches/detector.spice) is a photocurrent source and a
 SPICE diode with a 1 aA saturation current and CJO 12.0 fF, VJ 1.5 V, M 0.5,
@@ -134,13 +177,20 @@ measurement code the benches call is the Python package `readout/`.
 
 The project needs `signoff`, the sign-off command installed on this machine,
 with ngspice 45 (with its Icarus d_cosim library), Icarus Verilog, the IHP
-SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and
-matplotlib, and make.
+SG13G2 PDK under `$PDK_ROOT`, KLayout with its Python module in
+`$PYTHON_EXE`, Magic and Netgen (for signoff's DRC, LVS and extraction),
+Python 3 with numpy, scipy, pytest and matplotlib, and make.
 
 | Command | What it does |
 |---|---|
+| `make gds` | draws the pixel tile into build/gds/pixel_tile.gds (part of every build) |
+| `make tile-png` | writes doc/pixel_tile.png from the GDS |
 | `make column` | runs the whole column at typical and writes doc/column_frames.png |
-| `make test` | what CI runs: builds the sequencer, runs pytest, then `signoff run` on every configuration in signoff/ |
+| `make crossings` | runs the short benches at the six crossings and writes doc/crossings.rst (about 14 minutes on 3 cores, outside CI) |
+| `make test` | what CI runs: builds the sequencer and the tile, runs pytest, then `signoff run` on every configuration in signoff/ |
 | `signoff sim signoff/readout.toml BENCH --corner tt_3v3_27c` | one bench at one corner while designing |
 
 ![Column output over the six frames](doc/column_frames.png)
+
+The plot is written by `readout/plot.py` from the column bench's record at
+tt_3v3_27c (extracted tile), in `make column` or from a whole run's record.
