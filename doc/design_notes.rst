@@ -39,15 +39,15 @@ Pixel tile
 next to the MIM. Its TopMetal2 then coupled 0.34 fF to its own lg plate and
 0.22 fF to the right-hand neighbour's, which the pixels of the last column
 lack. C_0 was 15.29 fF, over the 15 fF budget, and the integration-node
-capacitance spread by 6.6% across the tile (``signoff extract`` on the tile,
-charge-step bench). The bump now sits in the opposite corner of the pixel,
+capacitance spread by 6.6% across the tile (extracted tile, tile_node
+bench and the extracted netlist's capacitors). The bump now sits in the opposite corner of the pixel,
 diagonal to every capacitor plate. The shared PMOS drain, the follower gate
 and the bump's via stack stand in one column with about 1.4 um of Metal1 on
 int. Coupling to its own lg fell to 0.035 fF.
 
 **Bottom row short of the rails below it.** Magic's coupling halo lets each
 bump see the rails of the row below, which the bottom row did not have, so
-its integration node read 2.4% less than the others. The tile now carries a
+the wiring on its integration nodes read 2.4% less than on the others. The tile now carries a
 strip of edge rails under its bottom row. The 16 integration nodes carry
 2.418 to 2.423 fF of wiring, a spread of 0.23% (extracted tile).
 
