@@ -144,21 +144,18 @@ rect(pixel, "Metal1", 13.3, 3.8, 13.6, RAILS["vrst"])
 stack(pixel, 13.45, RAILS["vrst"], "Metal1", "Metal3")
 
 # Gates of the switches, down and round the left of the bump to their rails on Metal2
-gate_contact(pixel, 9.81, 3.5)
-rect(pixel, "GatPoly", 9.61, 3.5, 10.01, 4.0)
-rect(pixel, "Metal1", 9.66, 2.25, 9.96, 3.5)
-rect(pixel, "Metal1", 6.0, 2.25, 9.96, 2.55)
-stack(pixel, 6.0, 2.4, "Metal1", "Metal2")
-rect(pixel, "Metal2", 5.9, 2.4, 6.1, RAILS["lg_n"])
-stack(pixel, 6.0, RAILS["lg_n"], "Metal2", "Metal3")
+def gate_to_rail(gate_x, jog_y, riser_x, rail):
+    gate_contact(pixel, gate_x, 3.5)
+    rect(pixel, "GatPoly", gate_x - 0.2, 3.5, gate_x + 0.2, 4.0)
+    rect(pixel, "Metal1", gate_x - 0.15, jog_y - 0.15, gate_x + 0.15, 3.5)
+    rect(pixel, "Metal1", riser_x, jog_y - 0.15, gate_x + 0.15, jog_y + 0.15)
+    stack(pixel, riser_x, jog_y, "Metal1", "Metal2")
+    rect(pixel, "Metal2", riser_x - 0.1, jog_y, riser_x + 0.1, RAILS[rail])
+    stack(pixel, riser_x, RAILS[rail], "Metal2", "Metal3")
 
-gate_contact(pixel, 10.59, 3.5)
-rect(pixel, "GatPoly", 10.39, 3.5, 10.79, 4.0)
-rect(pixel, "Metal1", 10.44, 1.45, 10.74, 3.5)
-rect(pixel, "Metal1", 6.6, 1.45, 10.74, 1.75)
-stack(pixel, 6.6, 1.6, "Metal1", "Metal2")
-rect(pixel, "Metal2", 6.5, 1.6, 6.7, RAILS["rst_n"])
-stack(pixel, 6.6, RAILS["rst_n"], "Metal2", "Metal3")
+
+gate_to_rail(9.81, 2.4, 6.0, "lg_n")
+gate_to_rail(10.59, 1.6, 6.6, "rst_n")
 
 gate_contact(pixel, 11.805, 7.5)
 rect(pixel, "GatPoly", 11.605, 7.1, 12.005, 7.5)
