@@ -6,7 +6,7 @@
 xref iref vbn ref_tail vss sg13_hv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 * Every NMOS mirror leg drops about 0.2 V on rppd under its source. This cuts the gm,
 * and so the thermal and 1/f noise current, of the reference and the column load to
-* about a third. 690 squares, about 140 kohm at 1 uA.
+* less than half. 690 squares, about 140 kohm at 1 uA.
 xrref ref_tail vss vss rppd w=0.5u l=345u b=0
 
 * vbn line filter

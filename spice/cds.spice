@@ -2,7 +2,7 @@
 .subckt cds col shr shr_n shs shs_n colr colr_n cols cols_n bus vdd vss
 
 * Holds
-* 51.6 um square, 4 pF: low sampled noise, and a share of about 0.88 against the 0.5 pF bus
+* 51.6 um square, 4 pF: low sampled noise, and a share of about 0.89 against the 0.5 pF bus
 xcr hr vss cap_cmim w=51.6u l=51.6u
 * as xcr
 xcs hs vss cap_cmim w=51.6u l=51.6u
