@@ -30,6 +30,11 @@ build/tb_sequencer_cosim.vvp: $(SEQUENCER_RTL) tests/rtl/tb_sequencer_cosim.sv
 test-rtl: build/tb_sequencer_cosim.vvp
 	$(VVP) -n build/tb_sequencer_cosim.vvp
 
+# Sequencer bench against its row table, and the reset test
+.PHONY: logic
+logic:
+	$(PYTHON) benches/logic.py
+
 # Pixel tile layout, drawn under a Python that has the klayout module
 
 PYTHON_EXE ?= python3
@@ -73,9 +78,29 @@ pytest: build deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: build deps
+	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
 test: pytest signoff
+
+# Sequencer through the stock OpenROAD flow, run under build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py
+
+# Model sweeps and the datasheet, from the records of the last whole runs
+# (signoff run on both configurations, or make signoff)
+.PHONY: model model-reference datasheet
+model: deps
+	$(PYTHON) -m model.sweeps build/signoff/readout
+
+# Regenerates model/typical.json, the typical range ratio of the stretch row
+model-reference: build deps
+	$(PYTHON) -m model.reference
+
+datasheet: model tile-png
+	$(PYTHON) -m readout.datasheet build/signoff/readout build/signoff/tile
+	$(PYTHON) -m readout.plot build/signoff/readout/spec/column/tt_3v3_27c/column.txt doc/column_frames.png

@@ -171,3 +171,40 @@ inversion and loses gm when hot. The 1 V step still settles to 0.1 mV in
 the buffer. The read noise misses the 8 e- stretch target at every
 crossing (9.0 to 12.0 e-).
 
+
+Model
+-----
+
+**One row gave the hold share 6% high.** The first chain run sampled two
+column levels in one row and took the share from the difference of its reset
+and signal reads. That share came out 0.937, and the model's high-gain gain
+8.77 uV/e- against 8.36 from the transistors (4.8% off, model bench at tt).
+The two reads of a row differ by more than the holds, because the buffer's
+input pair couples charge onto the bus while its output settles from the
+previous level, and that charge follows the read order. The column cancels
+it between its dark and charge frames, so the chain run now does the same:
+a dark row, then a row whose signal sample sees the column 50 mV lower. The
+share is 0.886 and the error 0.84%.
+
+**Reset level.** The reset PMOS opens on the clock edge that closes the
+reset sample onto a hold cleared to vpre. The column line is dragged towards
+0.5 V, the follower's gate takes the node down with it while the reset is
+still partly on, and the node then settles 40 to 90 mV above vrst. A reset
+run of the pixel alone put the node at 2.618 V, where the column's frames
+show 2.686 V at tt, so the model's detector sat at the wrong bias. The reset
+run now holds the load, the CDS stage, the precharge and the buffer, and
+follows the column's first ten ticks. It gives 2.658 V and an error of 0.18%
+at tt, 0.82% at ss and 0.46% at ff. What is left is the race between the
+level shifters' edges, which the reset run drives from sources. CDS cancels
+the level itself, so only the detector's bias, and with it about 1% of C_0,
+depends on it.
+
+**Gain spread.** The model gives a conversion-gain sigma of 0.002% from the
+holds' mismatch, where the column bench measures 0.42% over 30 samples. We
+ran the model bench at tt with 6 mismatch samples (``signoff sim
+signoff/readout.toml model --samples 6``, outside CI). The block figures
+moved by less than 0.05% (C_0 sigma 0.005 fF, follower gain 9e-5, share
+1e-4), while the transistor gain of the same runs spread from 8.32 to
+8.45 uV/e- (sigma 0.54%). The spread therefore comes from the sampled
+dynamics of the whole column, which the block runs do not hold, and the
+model does not predict it. The row has a margin of almost 5 to its 2% limit.

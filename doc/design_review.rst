@@ -4,10 +4,9 @@ Design review
 Each row below is a failing case found by working the column's plan through
 by hand before design work, at its worst corner and with real loads. The
 table gives its severity, the change it caused and the test or run that now
-covers it. Rows 12 and 13 come from a second reading of the plan, and rows 14
-to 19 from a reading of the first landed column and of the tile's plan. A row
-whose test does not exist yet names the open item in ``signoff/pending`` that
-holds it.
+covers it. Rows 12 and 13 come from a second reading of the plan, rows 14
+to 19 from a reading of the first landed column and of the tile's plan, and
+rows 20 to 23 were found while building the model and the sequencer's flow.
 
 .. list-table::
    :header-rows: 1
@@ -174,3 +173,33 @@ holds it.
        the 16 nodes agrees within 0.23%.
      - ``tile_node_capacitance`` in ``signoff/tile.toml``; extraction of the
        tile
+   * - 20
+     - The reset PMOS opens on the edge that closes the reset sample, so the
+       node settles 40 to 90 mV above vrst, set by a race of two level
+       shifters. A model that starts the node at vrst misses C_0 by about 1%.
+     - minor, model agreement
+     - No change to the sequence, as CDS cancels the level. The model takes
+       the reset level from a run of the column's first ten ticks.
+     - model bench, reset run at every corner
+   * - 21
+     - The reads of one row differ by the buffer's input charge as its output
+       settles, so a hold share taken from one row reads 6% high.
+     - blocks model_agreement
+     - The chain run reads a dark row and a stepped row, as the column's
+       frames are read.
+     - model bench, chain run; model_agreement at every corner
+   * - 22
+     - The column's gain spread (0.42%) comes from the sampled dynamics of
+       the column, while the block figures vary by less than 0.05%.
+     - minor, the model's gain spread reads low
+     - None. The model's figure and the measured one are both given.
+     - model bench with 6 mismatch samples at tt, outside CI; column bench
+       with 30 samples
+   * - 23
+     - The ihp-sg13g2 platform's track file puts Metal1, Metal3 and Metal5
+       off the technology LEF's pitches, and its fill list holds decap cells
+       that break M1.b.
+     - blocks the sequencer's routing
+     - The flow configuration brings its own tracks (0.48 um in x, 0.42 um
+       in y) and fills with sg13g2_fill_1 and sg13g2_fill_2 alone.
+     - flow bench: route_violations at the routed design

@@ -1,0 +1,289 @@
+"""Model bench: block runs at the corner, the model's gains, and the column's own frames."""
+
+import json
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from model import Chain, Detector, Node
+from model import column as chain_model
+from readout import measure, report, waveform
+
+DECKS = Path("benches/model")
+DETECTOR = Path("benches/detector.spice")
+COLUMN = Path("spice/column.spice")
+
+# bench detector: photocurrent per volt on its phot pin
+AMPS_PER_VOLT = 1e-9
+COMMON_V = 1.7
+
+# Column levels sampled by the chain run, about the high-gain swing of 6 ke-
+CHAIN_STEP_V = 0.05
+
+# Frames of the transistor run, as the column reads them
+TICK = 0.5e-6
+EDGE = 5e-9
+ROW_TICKS = 78
+FIRST_ROW = 5.25e-6
+FRAME_CHARGE_E = 6000
+PULSE_START = 8e-6
+PULSE_LENGTH = 12e-6
+PULSE_EDGE = 100e-9
+SAMPLE_BEFORE = 50e-9
+
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
+                    r"timestep too small|no such command|unable to open|undefined parameter", re.I | re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def simulate(name, folder, lines):
+    """Runs one deck in the run folder and returns its log."""
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([f"Model block run: {name}", *lines, ".end", ""]))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    found = ERRORS.search(log)
+    if result.returncode != 0 or found:
+        raise BenchError(f"{name}: ngspice failed ({found.group(0).strip() if found else result.returncode})")
+    return log
+
+
+def echoed(log, name):
+    values = re.findall(rf"^{name} = (\S+)$", log, re.M)
+    if len(values) != 1:
+        raise BenchError(f"{len(values)} values of {name} in the log")
+    return float(values[0])
+
+
+def includes():
+    return [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+            f'.include "{DETECTOR.resolve()}"']
+
+
+def plate_names(netlist):
+    """Low-gain plates of the tile's 16 pixels. Magic's extraction names them
+    xp00_lg and so on, the schematic xp00.lg."""
+    text = Path(netlist).read_text().lower()
+    joint = "_" if "xp00_lg" in text else "."
+    return [f"xtile.xp{row}{col}{joint}lg" for row in range(4) for col in range(4)]
+
+
+# Block runs
+
+def node_run(folder):
+    plates = [f"lplate{index} node_source {name} 1e15"
+              for index, name in enumerate(plate_names(os.environ["SIGNOFF_NETLIST"]))]
+    log = simulate("node", folder, includes() + [".param lg_n_level={vdd}", *plates,
+                                                 f'.include "{(DECKS / "node.spice").resolve()}"'])
+    rows = {"hg": [], "lg": []}
+    for range_, *fields in re.findall(r"^node (hg|lg) (\S+) (\S+) (\S+) (\S+)$", log, re.M):
+        rows[range_].append([float(field) for field in fields])
+    high, low = np.array(rows["hg"]), np.array(rows["lg"])
+    if len(high) < 5 or high.shape != low.shape or not np.allclose(high[:, 0], low[:, 0]):
+        raise BenchError("node run: the capacitance tables are incomplete")
+    waves = waveform.load(folder / "transfer.txt")
+    node_in, column_out = waveform.require(waves, "v-sweep", "v(col)")
+    return {"level_v": high[:, 0], "own_high_f": 1e-15 * high[:, 1], "own_low_f": 1e-15 * low[:, 1],
+            "follower_gain": high[:, 2], "detector_f": 1e-15 * high[:, 3],
+            "transfer_in_v": node_in, "transfer_out_v": column_out}
+
+
+def reset_run(folder, vdd):
+    """Node and column levels at the end of the first reset sample."""
+    sample = FIRST_ROW + 10 * TICK - SAMPLE_BEFORE
+    sources = [pwl_source("vrs", "rs_src", switch_changes("rs", 1), vdd),
+               pwl_source("vrst", "rst_src", switch_changes("rst", 1), vdd),
+               pwl_source("vlg_n", "lg_n_src", switch_changes("lg", 1), vdd, inverted=True)]
+    for name in ("shr", "shs", "pre", "colr", "cols"):
+        sources.append(pwl_source(f"v{name}", f"{name}_src", switch_changes(name, 1), vdd))
+        sources.append(pwl_source(f"v{name}_n", f"{name}_n_src", switch_changes(name, 1), vdd, inverted=True))
+    log = simulate("reset", folder, includes() + sources + [
+        ".control", f"let stop_time = {sample + TICK:.6g}", f"let sample_time = {sample:.6g}", ".endc",
+        f'.include "{(DECKS / "reset.spice").resolve()}"'])
+    return echoed(log, "reset_level"), echoed(log, "column_level")
+
+
+def chain_run(folder, column_v, vdd):
+    """A dark row, then a row whose signal sample sees the column CHAIN_STEP_V lower.
+    The gain is the change of CDS over the step, so what each read adds of its own
+    drops out as it does between the column's dark and charge frames."""
+    stop = FIRST_ROW + 2 * ROW_TICKS * TICK + 1e-6
+    step_at = [FIRST_ROW + row * ROW_TICKS * TICK + 30 * TICK for row in range(2)]
+    back_at = [FIRST_ROW + row * ROW_TICKS * TICK + 60 * TICK for row in range(2)]
+    low = column_v - CHAIN_STEP_V
+    column = [(0.0, column_v), (step_at[1], column_v), (step_at[1] + PULSE_EDGE, low),
+              (back_at[1], low), (back_at[1] + PULSE_EDGE, column_v)]
+    sources = [f"vcolumn col_source 0 pwl({' '.join(f'{time:.9g} {level:.6f}' for time, level in column)})"]
+    for name in ("shr", "shs", "pre", "colr", "cols"):
+        sources.append(pwl_source(f"v{name}", f"{name}_src", switch_changes(name, 2), vdd))
+        sources.append(pwl_source(f"v{name}_n", f"{name}_n_src", switch_changes(name, 2), vdd, inverted=True))
+    simulate("chain", folder, includes() + sources + [
+        ".control", f"let stop_time = {stop:.6g}", ".endc", f'.include "{(DECKS / "chain.spice").resolve()}"'])
+    waves = waveform.load(folder / "chain.txt")
+    time, out, bus, colr, cols = waveform.require(waves, "time", "v(pad)", "v(bus)", "v(colr)", "v(cols)")
+    at_bus = reads(time, bus, colr, cols, vdd)
+    at_pad = reads(time, out, colr, cols, vdd)
+    share = (at_bus[1] - at_bus[0]) / CHAIN_STEP_V
+    return share, (at_pad[1] - at_pad[0]) / (at_bus[1] - at_bus[0])
+
+
+def reads(time, out, colr, cols, vdd):
+    """CDS of the two rows, read 50 ns before each select opens."""
+    keep = time > FIRST_ROW
+    resets, signals = measure.read_levels(time[keep], out[keep], colr[keep], cols[keep], vdd / 2, SAMPLE_BEFORE)
+    if len(resets) != 2:
+        raise BenchError(f"{len(resets)} reads for two rows")
+    return measure.cds(resets, signals)
+
+
+# Transistor frames
+
+def row_levels(tick):
+    """Sequencer outputs in tick 1 to 78 of a high-gain row, 0 when idle."""
+    return {
+        "rs": 1 <= tick <= 59,
+        "rst": not 1 <= tick <= 2,
+        "shr": 3 <= tick <= 10,
+        "shs": 51 <= tick <= 58,
+        "colr": tick == 2 or 61 <= tick <= 68,
+        "cols": tick == 2 or 71 <= tick <= 78,
+        "pre": tick in (2, 59, 69),
+        "lg": False,
+    }
+
+
+# Before 1 us every switch is closed and the pixels are in reset in the low-gain
+# range, so the operating point finds each capacitor driven. Then the inputs idle
+# until the first row.
+START = {"rs": True, "rst": False, "shr": True, "shs": True, "colr": True, "cols": True,
+         "pre": True, "lg": True}
+
+
+def switch_changes(name, rows):
+    """(time, level) of one sequencer output over the start, idle and `rows` rows."""
+    changes = [(0.0, START[name]), (1e-6, row_levels(0)[name])]
+    for row in range(rows):
+        begin = FIRST_ROW + row * ROW_TICKS * TICK
+        for tick in range(1, ROW_TICKS + 1):
+            changes.append((begin + (tick - 1) * TICK, row_levels(tick)[name]))
+        changes.append((begin + ROW_TICKS * TICK, row_levels(0)[name]))
+    return changes
+
+
+def pwl_source(name, node, changes, high, inverted=False):
+    """A PWL source with EDGE-long edges wherever the level changes."""
+    level = changes[0][1]
+    points = [(0.0, level)]
+    for time, wanted in changes[1:]:
+        if wanted != level:
+            points += [(time, level), (time + EDGE, wanted)]
+            level = wanted
+    text = " ".join(f"{time:.9g} {high * (value != inverted):g}" for time, value in points)
+    return f"{name} {node} 0 pwl({text})"
+
+
+def control_sources(rows, vddd):
+    return [pwl_source(f"V{name}", f"{name}_src", switch_changes(name, rows), vddd) for name in START]
+
+
+def photocurrent_source(row):
+    amplitude = FRAME_CHARGE_E * measure.ELECTRON / PULSE_LENGTH / AMPS_PER_VOLT
+    begin = FIRST_ROW + row * ROW_TICKS * TICK + PULSE_START
+    points = [(0, 0), (begin, 0), (begin + PULSE_EDGE, amplitude),
+              (begin + PULSE_LENGTH, amplitude), (begin + PULSE_LENGTH + PULSE_EDGE, 0)]
+    return "Vphot phot_src 0 pwl(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
+
+
+def frames_run(folder, vddd, vdd):
+    stop = FIRST_ROW + 2 * ROW_TICKS * TICK + 1e-6
+    simulate("frames", folder, includes() + [
+        f'.include "{COLUMN.resolve()}"', *control_sources(2, vddd), photocurrent_source(1),
+        ".control", f"let stop_time = {stop:.6g}", ".endc", f'.include "{(DECKS / "frames.spice").resolve()}"'])
+    waves = waveform.load(folder / "frames.txt")
+    time, out, phot, colr, cols, shr, shs = waveform.require(
+        waves, "time", "v(out)", "v(phot)", "v(xcolumn.colr)", "v(xcolumn.cols)", "v(xcolumn.shr)",
+        "v(xcolumn.shs)")
+    half = vdd / 2
+    shr_open = measure.crossings(time, shr, half, falling=True)
+    shs_open = measure.crossings(time, shs, half, falling=True)
+    # the first fall of each is the end of the initial closure
+    shr_open, shs_open = shr_open[shr_open > FIRST_ROW], shs_open[shs_open > FIRST_ROW]
+    if len(shr_open) != 2 or len(shs_open) != 2:
+        raise BenchError(f"{len(shr_open)} reset and {len(shs_open)} signal samples for two frames")
+    keep = time > FIRST_ROW
+    charge = measure.pulse_charge_e(time[keep], AMPS_PER_VOLT * phot[keep], shr_open[1], shs_open[1])
+    return charge, reads(time, out, colr, cols, vdd), shs_open[0] - shr_open[0]
+
+
+# Bench
+
+def typical_ratio():
+    path = Path("model/typical.json")
+    data = json.loads(path.read_text())
+    return float(data["range_ratio"])
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+
+    tables = node_run(folder)
+    reset_v, column_v = reset_run(folder, vdd)
+    share, buffer_gain = chain_run(folder, column_v, vdd)
+    detector = Detector.from_spice(DETECTOR)
+    node = Node(level_v=tables["level_v"], own_high_f=tables["own_high_f"], own_low_f=tables["own_low_f"],
+                follower_gain=tables["follower_gain"], transfer_in_v=tables["transfer_in_v"],
+                transfer_out_v=tables["transfer_out_v"], reset_v=reset_v, common_v=COMMON_V,
+                detector=detector, temp_c=temp)
+    chain = Chain(share=share, buffer_gain=buffer_gain)
+
+    # the detector's junction against its own AC run
+    model_detector = np.array([detector.capacitance(level - COMMON_V, temp) for level in tables["level_v"]])
+    detector_error = 100 * np.max(np.abs(model_detector / tables["detector_f"] - 1))
+
+    charge, values, interval = frames_run(folder, vddd, vdd)
+    measured = measure.conversion_gain(charge, values[0], values[1])
+    modelled = chain_model.conversion_gain(node, chain, charge, "high")
+    ratio = chain_model.range_ratio(node, chain)
+
+    print("# model figures from block runs at this corner; the transistor gain from the column's frames")
+    report.figure("cg_error_pct", 100 * abs(modelled / measured - 1))
+    report.figure("range_ratio_dev_pct", 100 * abs(ratio / typical_ratio() - 1))
+    report.figure("cg_hg_model_uv_e", 1e6 * modelled)
+    report.figure("cg_hg_transistor_uv_e", 1e6 * measured)
+    report.figure("cg_hg_small_uv_e", 1e6 * chain_model.small_signal_gain(node, chain, "high"))
+    report.figure("cg_lg_small_uv_e", 1e6 * chain_model.small_signal_gain(node, chain, "low"))
+    report.figure("range_ratio", ratio)
+    report.figure("c0_ff", 1e15 * node.capacitance(reset_v, "high"))
+    report.figure("cg_ff", 1e15 * node.own(reset_v, "high"))
+    report.figure("clg_node_ff", 1e15 * node.capacitance(reset_v, "low"))
+    report.figure("follower_gain", node.gain(reset_v))
+    report.figure("hold_share", share)
+    report.figure("buffer_gain", buffer_gain)
+    report.figure("reset_level_v", reset_v)
+    report.figure("detector_model_error_pct", detector_error)
+    report.figure("frame_charge_e", charge)
+    report.figure("cds_interval_us", 1e6 * interval)
+
+    parameters = {
+        "corner": os.environ.get("SIGNOFF_CORNER", ""), "temp_c": temp, "vdd": vdd,
+        "netlist": os.environ["SIGNOFF_NETLIST"], "reset_v": reset_v, "common_v": COMMON_V,
+        "share": share, "buffer_gain": buffer_gain, "range_ratio": ratio,
+        "cg_hg_model_v_e": modelled, "cg_hg_transistor_v_e": measured,
+        "frame_charge_e": charge, "frame_cds_v": list(values),
+        **{key: np.asarray(value).tolist() for key, value in tables.items()},
+    }
+    (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
+
+
+if __name__ == "__main__":
+    report.run(main)

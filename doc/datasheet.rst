@@ -1,0 +1,354 @@
+verylowflux-readout
+===================
+
+Readout column for a short-wave infrared imager on IHP SG13G2
+--------------------------------------------------------------
+
+verylowflux-readout is one readout column for a low-capacitance photodiode
+array hybridised at 15 um pitch. Each pixel is a source follower per
+detector: the diode's charge lands on an integration node that holds only
+the diode, its bump pad and about 4.7 fF of gate, junction and wire, so the
+high-gain range gives about 8.4 uV/e- at the output. A 40 fF MIM switched
+onto the node gives a low-gain range of about 2 uV/e- and a full well of
+400 ke- or more. The column holds 16 pixels, a cascoded load that draws its
+current through the whole read, a correlated double sampling (CDS) stage on
+two 4 pF MIM holds, a bus precharge, a unity-gain Miller buffer into 20 pF
+off chip, a bias mirror and eight level shifters. A SystemVerilog sequencer
+at 2 MHz and 1.2 V runs one row at a time at a 100 kHz pixel rate, with the
+range as a pin.
+
+The input stage follows "Infrared ROIC for very low flux and very low noise
+applications" (Fièque et al., §3.3), and the constant column current follows
+its §3.7.
+
+.. code-block:: text
+
+      bump --+-- reset PMOS to vrst
+    detector |-- range PMOS -- CLG 40 fF
+             +-- int -- follower NMOS -- row select --+-- col -- cascoded load (1.5 uA)
+                           16 pixels, row 0 active    |
+                                                      +-- shr -- CR 4 pF -- colr --+
+                                                      +-- shs -- CS 4 pF -- cols --+-- bus (0.5 pF)
+                                                                                   |
+                               precharge to vpre ----------------------------------+
+                               buffer, two-stage Miller, unity gain -- out -- 50 ohm -- 20 pF
+    bias (1 uA reference) -- vbn, vbc, vbp
+    sequencer (SystemVerilog, 2 MHz, 1.2 V) -- kit buffer -- level shifter to vdd -- each switch
+
+Each read gives the level just after reset and the level after integration.
+The buffer sends both off chip in turn, and the chip team's converter takes
+CDS as the reset level minus the signal level, so more light gives a larger
+positive CDS. Reset noise cancels in the difference.
+
+Pins
+----
+
+The column (``spice/column.spice``, subcircuit ``column``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 50
+
+   * - Pin
+     - Direction
+     - Use
+   * - out
+     - output
+     - buffer output, both levels in turn, into 50 ohm and 20 pF off chip
+   * - det
+     - analog
+     - bump of the active pixel (row 0), where the detector's cathode lands
+   * - vrst
+     - supply
+     - reset rail and the pixels' n-well, 2.6 V
+   * - vpre
+     - reference
+     - bus precharge level, 0.5 V
+   * - iref
+     - input
+     - bias reference current, 1 uA from vdd
+   * - vdd
+     - supply
+     - analog supply, 3.0 to 3.6 V
+   * - vddd
+     - supply
+     - logic supply of the level shifters' inputs and the sequencer, 1.08 to 1.32 V
+   * - vss
+     - supply
+     - ground
+   * - rs_in, rst_in, shr_in, shs_in, colr_in, cols_in, pre_in, lg_in
+     - input
+     - sequencer outputs at vddd (rs, rst_n_pix, shr, shs, colr, cols, pre, lg), each through a kit buffer and a level shifter
+
+The sequencer (``rtl/sequencer.sv``, module ``sequencer``, parameter
+``INTEGRATE_TICKS`` = 40):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 50
+
+   * - Pin
+     - Direction
+     - Use
+   * - clk
+     - input
+     - tick clock, 2 MHz
+   * - rst_n
+     - input
+     - asynchronous reset, active low; every output goes to its idle level
+   * - start
+     - input
+     - sampled on the edge that ends an idle tick or a row's last tick; rows follow back to back while it stays high
+   * - range
+     - input
+     - 1 for low gain, latched into lg when a row starts
+   * - rs, rst_n_pix, shr, shs, colr, cols, pre, lg
+     - output
+     - one flop each, to the column's inputs of the same names
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+   * - vdd (V)
+     - 3.0
+     - 3.3
+     - 3.6
+   * - vddd (V)
+     - 1.08
+     - 1.2
+     - 1.32
+   * - Temperature (C)
+     - -40
+     - 27
+     - 85
+   * - vrst (V)
+     -
+     - 2.6
+     -
+   * - Detector bias, vrst minus the detector common (V)
+     -
+     - 0.9
+     -
+   * - vpre (V)
+     -
+     - 0.5
+     -
+   * - iref (uA), from vdd
+     -
+     - 1.0
+     -
+   * - Output load
+     -
+     - 50 ohm and 20 pF
+     -
+
+Every figure below holds at three corners, which combine the kit's process,
+resistor, capacitor and bipolar corners with supply and temperature:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - rppd, MIM, HBT
+     - vdd (V)
+     - vddd (V)
+     - Temperature (C)
+   * - tt_3v3_27c
+     - tt
+     - typical
+     - 3.3
+     - 1.2
+     - 27
+   * - ss_3v0_m40c
+     - ss
+     - wcs
+     - 3.0
+     - 1.08
+     - -40
+   * - ff_3v6_85c
+     - ff
+     - bcs
+     - 3.6
+     - 1.32
+     - 85
+
+The read noise is given at the slow corner and 85 C, the low-gain full well
+at 3.0 V, and the power at typical. The short benches were also run at six
+crossings of the ranges (slow and fast transistors at the other ends of
+supply and temperature, and passives against transistors); their table is
+doc/crossings.rst.
+
+Row timing
+----------
+
+A row takes 78 ticks of 0.5 us with 40 integration ticks. The reset hold
+opens at the end of tick 10 and the signal hold at the end of tick 58, so
+the CDS interval is 24 us. The output is valid at the last tick of each read
+step, and the bench reads it 50 ns before the select opens.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 50
+
+   * - Step
+     - Ticks
+     - Active signals
+   * - Reset
+     - 1 to 2
+     - rs, rst_n_pix low; pre, colr and cols in tick 2 clear both holds to vpre
+   * - Reset sample
+     - 3 to 10
+     - rs, shr
+   * - Integrate
+     - 11 to 50
+     - rs
+   * - Signal sample
+     - 51 to 58
+     - rs, shs
+   * - Read reset level
+     - 59 to 68
+     - pre (59, with rs), all off (60), colr (61 to 68)
+   * - Read signal level
+     - 69 to 78
+     - pre (69), all off (70), cols (71 to 78)
+
+.. image:: row_timing.png
+   :alt: Sequencer outputs over one row
+
+The tick with pre, colr and cols all off keeps a held level from meeting
+vpre while the level shifters switch. lg is low when no row runs.
+
+Electrical characteristics
+--------------------------
+
+Minimum, typical and maximum are taken over the three corners, and typical
+is the tt corner's value. Each line names the bench that made it and whether
+the figure comes from the extracted tile, the schematic or the model. The
+column, ramp, noise and model benches hold the drawn pixel tile as Magic
+extracts it in the same run, with the other blocks on the schematic and
+their estimated wire loads. Sigma rows come from 30 fixed-seed mismatch
+samples at tt. The read noise is an estimate from .noise plus sampled kT/C,
+because ngspice has no periodic noise analysis.
+
+.. include:: generated/electrical.rst
+
+Secondary figures of the same runs:
+
+.. include:: generated/secondary.rst
+
+Curves
+------
+
+.. image:: photon_transfer.png
+   :alt: Photon transfer, both ranges, from the model
+
+Photon transfer of both ranges from the model at tt: shot noise through the
+incremental gain plus the read noise of the worst corner, against the mean
+CDS signal. The knee of each curve is its full well.
+
+.. image:: linearity.png
+   :alt: Low-gain linearity and incremental gain against charge, from the model
+
+The low-gain ramp to 600 ke- from the model at each corner, and its
+incremental gain as a share of its value at 6% of full well. Full well is
+where it crosses 90%. The ramp bench measures the same figures on the
+transistors (lg_full_well and lg_nonlinearity above).
+
+.. image:: column_frames.png
+   :alt: Column output over the six frames
+
+The column output over the six frames of the column bench at tt (extracted
+tile): high-gain dark, 6 ke- and 2 ke-, then low-gain dark, 200 ke- and
+60 ke-.
+
+.. image:: noise_shares.png
+   :alt: Read noise shares at ss and 85 C
+
+The shares of the read-noise estimate at ss and 85 C (noise bench, extracted
+tile).
+
+.. image:: pixel_tile.png
+   :alt: Layout of the 4 by 4 pixel tile
+
+The 4 by 4 pixel tile at 15 um pitch, drawn from the kit's PCells. Its
+extracted netlist stands for rows 0 to 3 of the column in every bench above.
+
+Model against transistors
+-------------------------
+
+The model (``model/``) computes the gain of each range as q / C(V) times the
+follower, hold-share and buffer gains, and integrates the node over C(V),
+the detector's junction (CJO, VJ, M at the corner's temperature) plus the
+node's own capacitance. Its parameters come from block runs that the model
+bench makes at each corner: the node's capacitance and follower transfer
+from an AC and DC run of the extracted tile, the reset level from the
+column's first ten ticks, and the hold share and buffer gain from a dark row
+and a stepped row through the CDS stage, the precharge and the buffer. The
+same bench then reads a dark and a 6 ke- frame through the whole column
+with its controls from sources, and compares the two gains.
+
+.. include:: generated/model_against_transistors.rst
+
+The range ratio misses its 5% stretch target at both extreme corners, as
+planned: only the low-gain node holds a MIM, and the MIM moves by 10% at the
+capacitor corners while the high-gain node is mostly the detector. A MIM on
+the high-gain node to track it would cost about a third of the headline
+gain.
+
+All figures of the model at each corner:
+
+.. include:: generated/model.rst
+
+The model's gain sigma counts only the holds' mismatch. The column bench
+measures 0.42%, which comes from the sampled dynamics of the whole column:
+with 6 mismatch samples at tt, the block figures moved by less than 0.05%
+while the transistor gain spread by 0.54% (doc/design_notes.rst, Model).
+
+Logic
+-----
+
+The sequencer's own testbench (Verilator) checks every output at every tick
+against a table of the row, with the range latched at a row's start,
+back-to-back rows, start dropped and reset asserted in mid-row, and the tick
+with pre, colr and cols all off before each select, then 100,000 random
+ticks from a fixed seed. An Icarus test fails on any unknown output after
+reset. The stock OpenROAD flow (ihp-sg13g2 platform) synthesises the
+sequencer into 98 cells (15 flops), places and routes it in a 145 um square,
+and times it at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library
+corners with a 5% derate. Their figures are the sequencer rows of the table
+above.
+
+Not met or not run
+------------------
+
+.. include:: generated/verdicts.rst
+
+.. include:: generated/open_items.rst
+
+These were not run, or not in full:
+
+- The flow stops after routing and timing, because its LVS step fails as
+  installed. The sequencer's layout has no DRC or LVS of its own.
+- The platform's extraction rules hold one nominal RC model, so both library
+  corners of the flow are timed with the same wire parasitics.
+- The read noise is an estimate from .noise of the sampling and read
+  configurations plus sampled kT/C, not a transient noise run.
+- The model treats the hold share and the buffer as linear, so its
+  linearity curves hold the node and the follower alone.
+- The crossings of doc/crossings.rst are run by ``make crossings``, outside
+  CI, on the design of that record.
+
+The tables of this datasheet and its curves (photon transfer, linearity,
+noise shares, row timing and column output) are written by ``make
+datasheet`` from the records of the last whole runs, ``signoff run
+signoff/readout.toml`` and ``signoff run signoff/tile.toml``. The tile's
+picture comes from ``make tile-png``.

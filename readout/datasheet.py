@@ -1,0 +1,302 @@
+"""Tables and plots of the datasheet, from the records of the last whole runs.
+
+Run from the project's root: python3 -m readout.datasheet [READOUT_RUN [TILE_RUN]]
+"""
+
+import csv
+import json
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+DOC = Path("doc")
+GENERATED = DOC / "generated"
+CORNERS = ("tt_3v3_27c", "ss_3v0_m40c", "ff_3v6_85c")
+LIMITS = Path("signoff/readout.limits.toml")
+PENDING = Path("signoff/pending")
+
+# Where each bench's figures come from
+SOURCES = {
+    "column": "extracted tile, other blocks schematic",
+    "ramp": "extracted tile, other blocks schematic",
+    "noise": "extracted tile, other blocks schematic",
+    "loop": "schematic",
+    "model": "model, from block runs on the extracted tile",
+    "logic": "RTL",
+    "flow": "routed layout (stock flow)",
+    "tile_node": "extracted tile",
+}
+
+# Benches that no corner bears on, whose rows signoff files under the typical corner
+NO_CORNERS = ("logic", "flow")
+
+# Secondary figures: bench, figure, label, unit, digits
+SECONDARY = [
+    ("ramp", "c0_ff", "High-gain node C_0 at 0.9 V detector bias", "fF", 2),
+    ("ramp", "cg_ff", "Node without the detector, C_G", "fF", 2),
+    ("ramp", "follower_gain", "Follower gain", "", 3),
+    ("column", "cg_lg_uv_e", "Low-gain conversion gain", "uV/e-", 3),
+    ("column", "range_ratio", "Range ratio, high over low gain", "", 2),
+    ("model", "range_ratio", "Range ratio, small signal", "", 3),
+    ("model", "hold_share", "Hold to bus share", "", 4),
+    ("loop", "ugf_mhz", "Buffer unity-gain frequency", "MHz", 2),
+    ("loop", "settle_us", "Buffer settling, 1 V to 0.1 mV", "us", 2),
+    ("column", "power_mw", "Supply power", "mW", 3),
+]
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+def read_limits(path=LIMITS):
+    import tomllib
+
+    data = tomllib.loads(Path(path).read_text())
+    return {row["name"]: row for row in data.get("spec", [])}
+
+
+def read_values(path):
+    """Rows of a run's values.csv: row name to a list of (where, value, unit)."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    rows = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+            raise DatasheetError(f"{path}: not a values table")
+        for record in reader:
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path}: unreadable value in row {record.get('row')}") from None
+            rows.setdefault(record["row"], []).append((record["where"], value, record["unit"]))
+    return rows
+
+
+def logged_figures(path):
+    """Every 'name = number' line of a bench log."""
+    figures = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.fullmatch(r"\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*", line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def bench_figures(run, bench):
+    """Figures of one bench at each corner run (samples left out)."""
+    found = {}
+    for folder in sorted(Path(run, "spec", bench).glob("*")):
+        if "_sample_" in folder.name or not folder.is_dir():
+            continue
+        figures = {}
+        for log in ("run.log", "post.log", "command.log"):
+            if (folder / log).is_file():
+                figures.update(logged_figures(folder / log))
+        found[folder.name] = figures
+    return found
+
+
+def span(values):
+    """Minimum, typical and maximum over the corners of (where, value, ...) records.
+    Typical is the tt corner's value."""
+    typical = [record[1] for record in values if record[0].startswith("tt_")]
+    numbers = [record[1] for record in values]
+    return min(numbers), (typical[0] if typical else None), max(numbers)
+
+
+def number(value, digits):
+    return "" if value is None else f"{value:.{digits}f}"
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
+
+
+def table(rows, header):
+    widths = [max(len(str(row[i])) for row in [header, *rows]) for i in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    return lines + [rule]
+
+
+def electrical(run, tile_run, limits):
+    values = read_values(Path(run, "spec", "values.csv"))
+    tile_values = read_values(Path(tile_run, "spec", "values.csv"))
+    rows = []
+    for name, row in limits.items():
+        bench = row["figure"].split(".")[0]
+        found = values.get(name)
+        if not found:
+            rows.append([name, limit_text(row), "", "not measured", "", "", bench])
+            continue
+        low, typical, high = span(found)
+        scale, digits = (100.0, 2) if row.get("statistic") == "sigma/mean" else (1.0, 3)
+        unit = "%" if row.get("statistic") == "sigma/mean" else found[0][2]
+        if row.get("statistic") == "sigma/mean":
+            limit = f"at most {100 * row['max']:g} %"
+        else:
+            limit = limit_text(row)
+        worst = ", ".join(sorted({where for where, _, _ in found}))
+        rows.append([name + (" (stretch)" if row.get("stretch") else ""), limit, unit,
+                     number(low * scale, digits), number(None if typical is None else typical * scale, digits),
+                     number(high * scale, digits), f"{SOURCES.get(bench, bench)}; {bench} bench" + ("" if bench in NO_CORNERS else f" at {worst}")])
+    for name, found in tile_values.items():
+        low, typical, high = span(found)
+        rows.append([name, "at most 15 fF", found[0][2], number(low, 3), number(typical, 3), number(high, 3),
+                     f"{SOURCES['tile_node']}; tile_node bench, tile configuration"])
+    return table(rows, ["Row", "Limit", "Unit", "Min", "Typ", "Max", "From"])
+
+
+def secondary(run):
+    rows = []
+    for bench, figure, label, unit, digits in SECONDARY:
+        runs = bench_figures(run, bench)
+        found = [(where, figures[figure]) for where, figures in runs.items() if figure in figures]
+        if not found:
+            raise DatasheetError(f"{run}: the {bench} bench printed no {figure}")
+        low, typical, high = span(found)
+        corners = ", ".join(where for where, _ in found)
+        rows.append([label, unit, number(low, digits), number(typical, digits), number(high, digits),
+                     f"{SOURCES[bench]}; {bench} bench at {corners}"])
+    return table(rows, ["Figure", "Unit", "Min", "Typ", "Max", "From"])
+
+
+def model_against_transistors(run):
+    runs = bench_figures(run, "model")
+    rows = []
+    for corner in CORNERS:
+        figures = runs.get(corner)
+        if not figures or "cg_error_pct" not in figures:
+            raise DatasheetError(f"{run}: no model figures at {corner}")
+        rows.append([corner, f"{figures['cg_hg_model_uv_e']:.3f}", f"{figures['cg_hg_transistor_uv_e']:.3f}",
+                     f"{figures['cg_error_pct']:.2f}", f"{figures['range_ratio']:.3f}",
+                     f"{figures['range_ratio_dev_pct']:.2f}"])
+    return table(rows, ["Corner", "Model (uV/e-)", "Transistors (uV/e-)", "Error (%)", "Range ratio",
+                        "Ratio from typical (%)"])
+
+
+def verdicts(runs):
+    rows = []
+    for name, run in runs:
+        report = Path(run, "report.json")
+        if not report.is_file():
+            raise DatasheetError(f"{report}: no such file")
+        data = json.loads(report.read_text())
+        rows.append([f"signoff/{name}.toml", data["verdict"]])
+    return table(rows, ["Configuration", "Verdict of the last whole run"])
+
+
+def open_items(run, limits):
+    """Stretch rows missed, and every row of signoff/pending."""
+    values = read_values(Path(run, "spec", "values.csv"))
+    lines = []
+    for name, row in limits.items():
+        if not row.get("stretch"):
+            continue
+        found = values.get(name)
+        if not found:
+            lines.append(f"- {name} (stretch) was not measured.")
+            continue
+        worst = max(found, key=lambda item: item[1]) if "max" in row else min(found, key=lambda item: item[1])
+        met = worst[1] <= row["max"] if "max" in row else worst[1] >= row["min"]
+        if not met:
+            lines.append(f"- {name} (stretch) is missed: {worst[1]:.3g} {worst[2]} at {worst[0]}, "
+                         f"against {limit_text(row)}. It gates nothing.")
+    pending = [line for line in PENDING.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if pending:
+        lines.append("- Open in signoff/pending:")
+        lines += [f"  ``{line.strip()}``" for line in pending]
+    else:
+        lines.append("- signoff/pending holds no row.")
+    return lines
+
+
+def noise_plot(run, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    runs = bench_figures(run, "noise")
+    if len(runs) != 1:
+        raise DatasheetError(f"{run}: {len(runs)} noise runs")
+    where, figures = next(iter(runs.items()))
+    shares = {name[len("noise_"):-2].replace("_", " "): value for name, value in figures.items()
+              if name.startswith("noise_") and name.endswith("_e")}
+    if not shares or "read_noise_e" not in figures:
+        raise DatasheetError(f"{run}: the noise bench printed no shares")
+    names = sorted(shares, key=shares.get)
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    axes.barh(names, [shares[name] for name in names], color="tab:blue")
+    axes.set_xlabel("e- rms at the node")
+    axes.set_title(f"Read noise shares at {where}\n{figures['read_noise_e']:.2f} e- rms in all, "
+                   "an estimate from .noise and sampled kT/C", fontsize=9)
+    axes.grid(True, axis="x", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def timing_plot(path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    from benches.model_bench import ROW_TICKS, row_levels
+
+    names = ["rs", "rst", "shr", "shs", "pre", "colr", "cols"]
+    labels = {"rst": "rst_n"}
+    figure, axes = plt.subplots(figsize=(7, 2.8))
+    ticks = np.arange(0, ROW_TICKS + 2)
+    for index, name in enumerate(names):
+        levels = np.array([row_levels(tick if tick <= ROW_TICKS else 0)[name] for tick in ticks], dtype=float)
+        base = (len(names) - 1 - index) * 1.5
+        axes.step(ticks, base + levels, where="post", color="k", linewidth=1)
+        axes.text(-1, base + 0.3, labels.get(name, name), ha="right", va="center", fontsize=8)
+    axes.set_yticks([])
+    axes.set_xlim(-0.5, ROW_TICKS + 1.5)
+    axes.set_xlabel("tick of 0.5 us (row of 78 ticks, 40 integration ticks)")
+    axes.set_title("Row timing")
+    for side in ("left", "right", "top"):
+        axes.spines[side].set_visible(False)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def main(argv):
+    run = Path(argv[1]) if len(argv) > 1 else Path("build/signoff/readout")
+    tile_run = Path(argv[2]) if len(argv) > 2 else Path("build/signoff/tile")
+    limits = read_limits()
+    GENERATED.mkdir(parents=True, exist_ok=True)
+    header = [f".. Generated by `make datasheet` (python3 -m readout.datasheet) from {run} and {tile_run}.",
+              ".. Do not edit.", ""]
+    sections = {
+        "electrical.rst": electrical(run, tile_run, limits),
+        "secondary.rst": secondary(run),
+        "model_against_transistors.rst": model_against_transistors(run),
+        "verdicts.rst": verdicts([("readout", run), ("tile", tile_run)]),
+        "open_items.rst": open_items(run, limits),
+    }
+    for name, lines in sections.items():
+        (GENERATED / name).write_text("\n".join(header + lines) + "\n")
+    noise_plot(run, DOC / "noise_shares.png")
+    timing_plot(DOC / "row_timing.png")
+    print(f"datasheet tables in {GENERATED}, from {run} and {tile_run}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (DatasheetError, OSError, KeyError) as error:
+        sys.exit(f"error: {error}")

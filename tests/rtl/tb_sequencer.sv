@@ -1,0 +1,353 @@
+`timescale 1ns / 1ps
+
+// Sequencer against a table of the row, named cases then random stimulus
+module tb_sequencer;
+
+    localparam real HALF_PERIOD   = 250.0;
+    localparam int  ROW_TICKS     = 78;
+    localparam int  RANDOM_TICKS  = 100000;
+    localparam int  SEED          = 32'h2545_f491;
+    localparam int  SHOWN         = 20;
+
+    // Output bits, in port order
+    localparam int RS = 0, RST_N_PIX = 1, SHR = 2, SHS = 3, COLR = 4, COLS = 5, PRE = 6, LG = 7;
+    localparam int OUTPUTS = 8;
+
+    localparam logic [OUTPUTS-1:0] IDLE = 8'b0000_0010;
+
+    // Ticks in which each output is active (rst_n_pix is active low), from the
+    // Sequence table. Every tick not listed shows the idle level.
+    localparam int SPANS = 11;
+    localparam int SPAN_SIGNAL[SPANS] = '{RS,  RST_N_PIX, SHR, SHS, PRE, PRE, PRE, COLR, COLR, COLS, COLS};
+    localparam int SPAN_FIRST[SPANS]  = '{1,   1,         3,   51,  2,   59,  69,  2,    61,   2,    71};
+    localparam int SPAN_LAST[SPANS]   = '{59,  2,         10,  58,  2,   59,  69,  2,    68,   2,    78};
+
+    logic clk = 1'b0;
+    logic rst_n = 1'b0;
+    logic start = 1'b0;
+    logic range = 1'b0;
+    wire  rs, rst_n_pix, shr, shs, colr, cols, pre, lg;
+    wire  [OUTPUTS-1:0] observed = {lg, pre, cols, colr, shs, shr, rst_n_pix, rs};
+
+    sequencer dut (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .start    (start),
+        .range    (range),
+        .rs       (rs),
+        .rst_n_pix(rst_n_pix),
+        .shr      (shr),
+        .shs      (shs),
+        .colr     (colr),
+        .cols     (cols),
+        .pre      (pre),
+        .lg       (lg)
+    );
+
+    always #(HALF_PERIOD) clk = !clk;
+
+    logic [OUTPUTS-1:0] row_table[ROW_TICKS+1];
+
+    initial begin
+        for (int k = 0; k <= ROW_TICKS; k++)
+            row_table[k] = IDLE;
+        for (int s = 0; s < SPANS; s++)
+            for (int k = SPAN_FIRST[s]; k <= SPAN_LAST[s]; k++)
+                row_table[k][SPAN_SIGNAL[s]] = !IDLE[SPAN_SIGNAL[s]];
+    end
+
+    // Reference model
+    // A row begins on an edge that sees start high in idle or in the last tick, and
+    // range is latched on that edge. Every other edge just counts.
+    int   model_tick = 0;
+    logic model_lg = 1'b0;
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            model_tick <= 0;
+            model_lg   <= 1'b0;
+        end else if (model_tick == 0 || model_tick == ROW_TICKS) begin
+            model_tick <= start ? 1 : 0;
+            model_lg   <= start ? range : 1'b0;
+        end else begin
+            model_tick <= model_tick + 1;
+        end
+    end
+
+    function automatic logic [OUTPUTS-1:0] expected();
+        logic [OUTPUTS-1:0] bits = row_table[model_tick];
+        bits[LG] = model_lg;
+        return bits;
+    endfunction
+
+    function automatic string output_name(int index);
+        case (index)
+            RS:        return "rs";
+            RST_N_PIX: return "rst_n_pix";
+            SHR:       return "shr";
+            SHS:       return "shs";
+            COLR:      return "colr";
+            COLS:      return "cols";
+            PRE:       return "pre";
+            default:   return "lg";
+        endcase
+    endfunction
+
+    // Bookkeeping
+    int    failures = 0;
+    int    samples = 0;
+    string phase = "reset";
+
+    task automatic fail(string message);
+        failures++;
+        if (failures <= SHOWN)
+            $display("FAIL %s, t %0t: %s", phase, $time, message);
+    endtask
+
+    task automatic compare();
+        logic [OUTPUTS-1:0] want = expected();
+        samples++;
+        for (int i = 0; i < OUTPUTS; i++)
+            if (observed[i] !== want[i])
+                fail($sformatf("model tick %0d: %s is %b, expected %b", model_tick, output_name(i),
+                               observed[i], want[i]));
+    endtask
+
+    // Checker
+    // Outputs are compared a quarter period after each clock edge, in both halves of
+    // the tick, so a reset asserted at a falling edge is seen before the next rising one.
+    // Whenever colr or cols rises, the tick before must have pre, colr and cols all off.
+    logic [OUTPUTS-1:0] last_tick = IDLE;
+
+    initial begin
+        forever begin
+            @(posedge clk);
+            #(HALF_PERIOD / 2);
+            compare();
+            if ((colr && !last_tick[COLR]) || (cols && !last_tick[COLS]))
+                if (last_tick[PRE] || last_tick[COLR] || last_tick[COLS])
+                    fail($sformatf("colr or cols rises after a tick with pre %b colr %b cols %b",
+                                   last_tick[PRE], last_tick[COLR], last_tick[COLS]));
+            last_tick = observed;
+
+            @(negedge clk);
+            #(HALF_PERIOD / 2);
+            compare();
+        end
+    end
+
+    // Stimulus helpers
+    // Inputs change on falling edges, half a period from the edges that sample them.
+    // Only the mid-row reset case asserts rst_n between edges.
+    // A tick k of a row lasts from the rising edge that begins it to the next one,
+    // and tick_middle() returns a quarter period after its start.
+    task automatic next_falling();
+        @(negedge clk);
+    endtask
+
+    task automatic tick_middle();
+        @(posedge clk);
+        #(HALF_PERIOD / 2);
+    endtask
+
+    task automatic idle_ticks(int count);
+        repeat (count) begin
+            tick_middle();
+            if (observed !== IDLE)
+                fail($sformatf("outputs %b while idle, expected %b", observed, IDLE));
+        end
+    endtask
+
+    // Named cases
+    // Each case begins in idle, just after a falling edge, and ends in idle.
+
+    // range toggles on every falling edge after the first tick, and lg keeps the
+    // level that range had on the edge that began the row.
+    task automatic case_range_latched(logic latched);
+        phase = $sformatf("range latched at %b", latched);
+        next_falling();
+        start = 1'b1;
+        range = latched;
+        for (int k = 1; k <= ROW_TICKS; k++) begin
+            tick_middle();
+            if (lg !== latched)
+                fail($sformatf("lg is %b in tick %0d, latched %b", lg, k, latched));
+            next_falling();
+            start = 1'b0;
+            range = !range;
+        end
+        range = 1'b0;
+        idle_ticks(2);
+    endtask
+
+    // Three rows with start held high. Each row latches its own range, and the
+    // sequencer passes from tick 78 straight into the pixel reset of tick 1.
+    task automatic case_back_to_back();
+        logic [2:0] ranges = 3'b101;
+        phase = "back-to-back rows";
+        next_falling();
+        start = 1'b1;
+        range = ranges[0];
+        for (int row = 0; row < 3; row++) begin
+            for (int k = 1; k <= ROW_TICKS; k++) begin
+                tick_middle();
+                if (k == 1 && !(rs && !rst_n_pix))
+                    fail($sformatf("row %0d does not begin with the pixel reset", row));
+                if (lg !== ranges[row])
+                    fail($sformatf("lg is %b in row %0d, latched %b", lg, row, ranges[row]));
+                next_falling();
+                if (k == ROW_TICKS - 1 && row < 2)
+                    range = ranges[row+1];
+                if (k == ROW_TICKS - 1 && row == 2)
+                    start = 1'b0;
+            end
+        end
+        idle_ticks(2);
+    endtask
+
+    // start is read only on the edge that ends an idle tick or tick 78. A row whose
+    // start falls in mid-row runs on to tick 78 and is followed by idle, and a start
+    // pulse that begins and ends inside a row is ignored.
+    task automatic case_start_dropped();
+        int select_ticks = 0;
+        phase = "start dropped in mid-row";
+        next_falling();
+        start = 1'b1;
+        range = 1'b1;
+        for (int k = 1; k <= ROW_TICKS; k++) begin
+            tick_middle();
+            if (rs)
+                select_ticks++;
+            if (k == ROW_TICKS && !cols)
+                fail("cols is off in tick 78");
+            next_falling();
+            if (k == 30)
+                start = 1'b0;
+            if (k == 40)
+                start = 1'b1;
+            if (k == 45)
+                start = 1'b0;
+        end
+        if (select_ticks != 59)
+            fail($sformatf("rs is on for %0d ticks, expected 59", select_ticks));
+        idle_ticks(3);
+    endtask
+
+    // Reset in the middle of tick 30, between clock edges. Every output must be idle
+    // 1 ns later, stay idle while reset is held with start high, and the row that
+    // begins after the release must start from tick 1.
+    task automatic case_reset_mid_row();
+        phase = "reset in mid-row";
+        next_falling();
+        start = 1'b1;
+        range = 1'b1;
+        repeat (30) @(posedge clk);
+        #(HALF_PERIOD / 4);
+        rst_n = 1'b0;
+        #1;
+        compare();
+        if (observed !== IDLE)
+            fail($sformatf("outputs %b 1 ns after reset, expected %b", observed, IDLE));
+
+        idle_ticks(3);
+        next_falling();
+        rst_n = 1'b1;
+        range = 1'b0;
+        tick_middle();
+        if (observed !== row_table[1])
+            fail($sformatf("first tick after reset shows %b, expected %b", observed, row_table[1]));
+        next_falling();
+        start = 1'b0;
+        for (int k = 2; k <= ROW_TICKS; k++)
+            tick_middle();
+        idle_ticks(2);
+    endtask
+
+    // Every rise of colr or cols in one row, the hold clear of tick 2 included, comes
+    // after a tick with pre, colr and cols all off. A row without a read rise fails.
+    task automatic case_off_before_select();
+        logic [OUTPUTS-1:0] row[ROW_TICKS+1];
+        int colr_reads = 0, cols_reads = 0;
+        phase = "all off before each select";
+        row[0] = observed;
+        next_falling();
+        start = 1'b1;
+        for (int k = 1; k <= ROW_TICKS; k++) begin
+            tick_middle();
+            row[k] = observed;
+            next_falling();
+            start = 1'b0;
+        end
+        for (int k = 1; k <= ROW_TICKS; k++) begin
+            if ((row[k][COLR] && !row[k-1][COLR]) || (row[k][COLS] && !row[k-1][COLS])) begin
+                if (row[k-1][PRE] || row[k-1][COLR] || row[k-1][COLS])
+                    fail($sformatf("tick %0d before a select has pre %b colr %b cols %b", k - 1,
+                                   row[k-1][PRE], row[k-1][COLR], row[k-1][COLS]));
+                if (k > 2 && row[k][COLR])
+                    colr_reads++;
+                if (k > 2 && row[k][COLS])
+                    cols_reads++;
+            end
+        end
+        if (colr_reads == 0 || cols_reads == 0)
+            fail($sformatf("read rises seen: colr %0d, cols %0d", colr_reads, cols_reads));
+        idle_ticks(2);
+    endtask
+
+    // Random stimulus
+    // start is kept for a few ticks at a time, so rows are both cut short and run
+    // back to back. range changes often, and reset comes now and then for 1 to 3 ticks.
+    int unsigned state = SEED;
+
+    function automatic int unsigned draw(int unsigned limit);
+        state ^= state << 13;
+        state ^= state >> 17;
+        state ^= state << 5;
+        return state % limit;
+    endfunction
+
+    task automatic random_stimulus();
+        int reset_left = 0;
+        phase = "random";
+        for (int n = 0; n < RANDOM_TICKS; n++) begin
+            next_falling();
+            if (draw(8) == 0)
+                start = !start;
+            if (draw(3) == 0)
+                range = !range;
+            if (reset_left > 0) begin
+                reset_left--;
+                rst_n = reset_left == 0;
+            end else if (draw(400) == 0) begin
+                rst_n = 1'b0;
+                reset_left = 1 + draw(3);
+            end
+        end
+        next_falling();
+        rst_n = 1'b1;
+        start = 1'b0;
+    endtask
+
+    initial begin
+        repeat (3) next_falling();
+        rst_n = 1'b1;
+        idle_ticks(2);
+
+        case_range_latched(1'b1);
+        case_range_latched(1'b0);
+        case_back_to_back();
+        case_start_dropped();
+        case_reset_mid_row();
+        case_off_before_select();
+        random_stimulus();
+        repeat (ROW_TICKS + 2) tick_middle();
+
+        // Both halves of every tick are compared, so fewer samples mean a stalled checker.
+        if (samples < 2 * RANDOM_TICKS)
+            $fatal(1, "checker compared only %0d samples", samples);
+        $display("compared %0d samples", samples);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,57 @@
+"""Datasheet tables from run records."""
+
+import pytest
+
+from model import sweeps
+from readout import datasheet
+
+VALUES = """row,where,value,unit,netlist
+hg_conversion_gain,tt_3v3_27c,8.38,uV/e-,schematic
+hg_conversion_gain,ss_3v0_m40c,8.30,uV/e-,schematic
+hg_conversion_gain,ff_3v6_85c,8.45,uV/e-,schematic
+"""
+
+
+def test_span_takes_typical_from_tt_in_either_order():
+    records = [("ss_3v0_m40c", 8.30, "uV/e-"), ("tt_3v3_27c", 8.38, "uV/e-"), ("ff_3v6_85c", 8.45, "uV/e-")]
+    assert datasheet.span(records) == (8.30, 8.38, 8.45)
+    assert datasheet.span(list(reversed(records))) == (8.30, 8.38, 8.45)
+
+
+def test_values_are_read(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES)
+    rows = datasheet.read_values(path)
+    assert [value for _, value, _ in rows["hg_conversion_gain"]] == [8.38, 8.30, 8.45]
+
+
+def test_garbled_values_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES.replace("8.30", "eight"))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(path)
+    path.write_text("name;value\n1;2\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(path)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(tmp_path / "missing.csv")
+
+
+def test_logged_figures_skip_other_lines(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("Doing analysis at TEMP = 27.000000\nugf_mhz = 1.34665\nphase_margin_deg = 85.6791\n"
+                    "reset_level         =  2.617897e+00\n")
+    figures = datasheet.logged_figures(path)
+    assert figures["ugf_mhz"] == pytest.approx(1.34665)
+    assert figures["reset_level"] == pytest.approx(2.617897)
+    assert "TEMP" not in figures
+
+
+def test_limit_text():
+    assert datasheet.limit_text({"min": 5, "unit": "uV/e-"}) == "at least 5 uV/e-"
+    assert datasheet.limit_text({"max": 3, "unit": "%"}) == "at most 3 %"
+
+
+def test_model_sweeps_need_every_corner(tmp_path):
+    with pytest.raises(sweeps.SweepError):
+        sweeps.find_corners(tmp_path)

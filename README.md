@@ -36,9 +36,12 @@ on the committed design, and from `signoff run signoff/tile.toml` for the
 tile alone. The column, ramp and noise benches hold the drawn pixel tile as
 Magic extracts it in the same run, so their figures are from the extracted
 tile with the other blocks on the schematic (with estimated wire loads). The
-loop bench holds only the bias and the buffer, which are schematic. No
-figure is from the model, which is not built yet. Rows that are not met, or
-whose bench is not built, are listed in `signoff/pending`.
+loop bench holds only the bias and the buffer, which are schematic. The
+model bench runs the Python model on block runs of the extracted tile and the
+schematic CDS stage, precharge and buffer, and compares it with a short run
+of the whole column. The logic and flow benches run the sequencer's RTL and
+its routed layout. Both configurations end `SIGNOFF PASS`, and
+`signoff/pending` holds no row.
 
 | Row | Limit | Figure | Where (worst) | From | Run |
 |---|---|---|---|---|---|
@@ -52,11 +55,12 @@ whose bench is not built, are listed in `signoff/pending`.
 | column_offset_sigma | sigma at most 1 mV | 40 uV | tt_3v3_27c, 30 seeds | extracted tile | column bench |
 | supply_power | at most 0.8 mW | 0.194 mW | tt_3v3_27c | extracted tile | column bench |
 | buffer_phase_margin | at least 60 deg | 77.4 deg (77.4 to 95.1) | ff_3v6_85c | schematic | loop bench |
-| model_agreement | at most 3% | not measured | | model not built | open |
-| sequencer_bench, sequencer_reset_unknowns | no failure, no unknown | not measured | | logic bench not built | open |
-| sequencer_routing, sequencer_setup_slack, sequencer_hold_slack | no violation, no negative slack | not measured | | flow not built | open |
+| model_agreement | at most 3% | 0.82% (0.18 to 0.82) | ss_3v0_m40c | model against the extracted tile in the column | model bench |
+| sequencer_bench, sequencer_reset_unknowns | no failure, no unknown | 0 and 0 | no corner | RTL | logic bench |
+| sequencer_routing | no violation | 0 | no corner | routed layout | flow bench |
+| sequencer_setup_slack, sequencer_hold_slack | no negative slack at slow and fast, 5% derate | 399.08 ns and 0.192 ns | fast library corner for hold | routed layout | flow bench |
 | hg_read_noise_stretch (stretch) | at most 8 e- rms | 11.6 e- rms, missed | ss_3v0_m40c at 85 C | extracted tile | noise bench |
-| range_ratio_stretch (stretch) | within 5% of typical | not measured; the column bench's ratio is 3.88 to 4.45 | | model not built | open |
+| range_ratio_stretch (stretch) | within 5% of typical | 6.68%, missed (ratio 3.82 to 4.36 against 4.09 at tt) | ss_3v0_m40c | model | model bench |
 
 Other figures of the same runs: C_0 14.12 to 14.21 fF and C_G 4.65 to
 4.69 fF at 0.9 V detector bias (ramp bench, extracted tile, against budgets
@@ -78,8 +82,9 @@ tile. No row that the locked configuration holds missed there. The table is
 doc/crossings.rst.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. The
-column is at `SIGNOFF OPEN`: what is open is in `signoff/pending`. The tile
-is at `SIGNOFF PASS`.
+column and the tile are both at `SIGNOFF PASS`. The two stretch rows are
+missed and printed, and gate nothing. The datasheet, doc/datasheet.rst, gives
+every row over the corners with the model against the transistors.
 
 ## Pixel tile
 
@@ -133,8 +138,8 @@ active pixel.
 
 ## Sequence
 
-The sequencer runs at 2 MHz (0.5 us a tick). A row takes 78 ticks, and the
-range pin is latched when a row starts.
+The sequencer runs at 2 MHz (0.5 us a tick). A row takes 78 ticks. The range
+pin is latched into lg when a row starts, and lg is low while no row runs.
 
 | Step | Ticks | Active signals |
 |---|---|---|
@@ -167,19 +172,43 @@ from bit 0).
 | loop | benches/loop.spice | the buffer in unity gain into 50 ohm and 20 pF: phase_margin_deg, ugf_mhz, settle_us |
 | sequencer | benches/sequencer.spice | one row through d_cosim, kit buffers and level shifters: the time of every edge, the gap between pre and colr or cols |
 | tile_node | benches/tile_node.spice | the extracted tile alone (signoff/tile.toml): c0_ff, cg_ff and follower_gain of pixel (0,0) from a charge step |
+| model | benches/model_bench.py, decks in benches/model/ | block runs of the extracted tile (node capacitance and follower transfer, reset level) and of the CDS stage, precharge and buffer (hold share, buffer gain), the model on them, and a dark and a 6 ke- frame through the whole column: cg_error_pct, range_ratio_dev_pct and the model's figures |
+| logic | benches/logic.py, tests/rtl/ | the Verilator testbench of the sequencer against a table of the row, and the Icarus reset test: failures, reset_unknowns |
+| flow | flow/run.py, flow/ | the sequencer through the stock OpenROAD flow (ihp-sg13g2), routed and timed at the slow and fast library corners with a 5% derate: route_violations, setup_slack_ns, hold_slack_ns |
 
 The bench detector (benches/detector.spice) is a photocurrent source and a
 SPICE diode with a 1 aA saturation current and CJO 12.0 fF, VJ 1.5 V, M 0.5,
 which gives 9.5 fF at 0.9 V reverse bias and clamps once forward-biased. The
 measurement code the benches call is the Python package `readout/`.
 
+## Model
+
+`model/` is a Python model of the column (numpy and scipy). It integrates the
+integration node over C(V), the bench detector's junction (CJO, VJ and M at
+the corner's temperature, read from benches/detector.spice) plus the node's
+own capacitance, and takes the column through the follower's DC transfer, the
+hold share and the buffer gain. From these it gives the conversion gain of
+each range, the range ratio, the low-gain ramp with the detector's forward
+current (full well and nonlinearity), the read noise from the noise bench's
+continuous shares plus sampled kT/C, and the column offset and gain spread
+from the kit's mismatch figures. The model bench takes its parameters from
+block runs at each corner and compares its high-gain gain with a dark and a
+6 ke- frame through the whole column, within 0.82% at every corner. `make
+model` draws the photon transfer and linearity curves from the last run's
+parameters. The model's gain spread counts only the holds (0.002%) and falls
+short of the column's 0.42%, which comes from the column's sampled dynamics
+(doc/design_notes.rst, Model).
+
+The datasheet for a chip team that integrates the column is doc/datasheet.rst.
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on this machine,
-with ngspice 45 (with its Icarus d_cosim library), Icarus Verilog, the IHP
-SG13G2 PDK under `$PDK_ROOT`, KLayout with its Python module in
+with ngspice 45 (with its Icarus d_cosim library), Icarus Verilog, Verilator,
+the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout with its Python module in
 `$PYTHON_EXE`, Magic and Netgen (for signoff's DRC, LVS and extraction),
-Python 3 with numpy, scipy, pytest and matplotlib, and make.
+OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, Python 3
+with numpy, scipy, pytest and matplotlib, and make.
 
 | Command | What it does |
 |---|---|
@@ -187,6 +216,11 @@ Python 3 with numpy, scipy, pytest and matplotlib, and make.
 | `make tile-png` | writes doc/pixel_tile.png from the GDS |
 | `make column` | runs the whole column at typical and writes doc/column_frames.png |
 | `make crossings` | runs the short benches at the six crossings and writes doc/crossings.rst (about 14 minutes on 3 cores, outside CI) |
+| `make logic` | the sequencer's testbench and reset test alone |
+| `make flow` | the sequencer through the stock flow alone, under build/flow |
+| `make model` | the model's table, photon transfer and linearity (doc/generated/model.rst, doc/photon_transfer.png, doc/linearity.png) from the model bench's parameters of the last whole run |
+| `make datasheet` | `make model`, then the datasheet's tables and plots (doc/generated/, doc/noise_shares.png, doc/row_timing.png, doc/column_frames.png, doc/pixel_tile.png) from the last whole runs |
+| `make model-reference` | reruns the model bench at typical and writes model/typical.json, the range ratio that the stretch row holds the other corners to |
 | `make test` | what CI runs: builds the sequencer and the tile, runs pytest, then `signoff run` on every configuration in signoff/ |
 | `signoff sim signoff/readout.toml BENCH --corner tt_3v3_27c` | one bench at one corner while designing |
 
