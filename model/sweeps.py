@@ -138,7 +138,11 @@ def figures(corner, shares, noise_temp_c):
 
 # Plots
 
-def photon_transfer(corner, read_noise_e, path):
+def source_note(figure, run):
+    figure.text(0.01, 0.005, f"model parameters from the model bench of the run in {run}", fontsize=6, color="grey")
+
+
+def photon_transfer(corner, read_noise_e, path, run):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -160,11 +164,12 @@ def photon_transfer(corner, read_noise_e, path):
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
+    source_note(figure, run)
     figure.savefig(path, dpi=90)
     plt.close(figure)
 
 
-def linearity_plot(corners, path):
+def linearity_plot(corners, path, run):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -185,6 +190,7 @@ def linearity_plot(corners, path):
         axes.grid(True, alpha=0.3)
         axes.legend(fontsize=8)
     figure.tight_layout()
+    source_note(figure, run)
     figure.savefig(path, dpi=90)
     plt.close(figure)
 
@@ -231,8 +237,8 @@ def main(argv):
     results = {name: figures(corners[name], shares, noise_temp) for name in CORNERS}
     GENERATED.mkdir(parents=True, exist_ok=True)
     write_table(results, run, noise_run, GENERATED / "model.rst")
-    photon_transfer(corners["tt_3v3_27c"], results["tt_3v3_27c"]["read_noise_e"], DOC / "photon_transfer.png")
-    linearity_plot({name: corners[name] for name in CORNERS}, DOC / "linearity.png")
+    photon_transfer(corners["tt_3v3_27c"], results["tt_3v3_27c"]["read_noise_e"], DOC / "photon_transfer.png", run)
+    linearity_plot({name: corners[name] for name in CORNERS}, DOC / "linearity.png", run)
     for name in CORNERS:
         print(name, ", ".join(f"{key} {value:.4g}" for key, value in results[name].items()))
 
