@@ -97,13 +97,11 @@ def node_run(folder):
 
 def reset_run(folder, vdd):
     """Node and column levels at the end of the first reset sample."""
-    sample = FIRST_ROW + 10 * TICK - SAMPLE_BEFORE
+    sample = row_start(0) + 10 * TICK - SAMPLE_BEFORE
     sources = [pwl_source("vrs", "rs_src", switch_changes("rs", 1), vdd),
                pwl_source("vrst", "rst_src", switch_changes("rst", 1), vdd),
-               pwl_source("vlg_n", "lg_n_src", switch_changes("lg", 1), vdd, inverted=True)]
-    for name in ("shr", "shs", "pre", "colr", "cols"):
-        sources.append(pwl_source(f"v{name}", f"{name}_src", switch_changes(name, 1), vdd))
-        sources.append(pwl_source(f"v{name}_n", f"{name}_n_src", switch_changes(name, 1), vdd, inverted=True))
+               pwl_source("vlg_n", "lg_n_src", switch_changes("lg", 1), vdd, inverted=True),
+               *cds_sources(1, vdd)]
     log = simulate("reset", folder, includes() + sources + [
         ".control", f"let stop_time = {sample + TICK:.6g}", f"let sample_time = {sample:.6g}", ".endc",
         f'.include "{(DECKS / "reset.spice").resolve()}"'])
@@ -114,18 +112,16 @@ def chain_run(folder, column_v, vdd):
     """A dark row, then a row whose signal sample sees the column CHAIN_STEP_V lower.
     The gain is the change of CDS over the step, so what each read adds of its own
     drops out as it does between the column's dark and charge frames."""
-    stop = FIRST_ROW + 2 * ROW_TICKS * TICK + 1e-6
-    step_at = [FIRST_ROW + row * ROW_TICKS * TICK + 30 * TICK for row in range(2)]
-    back_at = [FIRST_ROW + row * ROW_TICKS * TICK + 60 * TICK for row in range(2)]
+    step_at = row_start(1) + 30 * TICK
+    back_at = row_start(1) + 60 * TICK
     low = column_v - CHAIN_STEP_V
-    column = [(0.0, column_v), (step_at[1], column_v), (step_at[1] + PULSE_EDGE, low),
-              (back_at[1], low), (back_at[1] + PULSE_EDGE, column_v)]
-    sources = [f"vcolumn col_source 0 pwl({' '.join(f'{time:.9g} {level:.6f}' for time, level in column)})"]
-    for name in ("shr", "shs", "pre", "colr", "cols"):
-        sources.append(pwl_source(f"v{name}", f"{name}_src", switch_changes(name, 2), vdd))
-        sources.append(pwl_source(f"v{name}_n", f"{name}_n_src", switch_changes(name, 2), vdd, inverted=True))
+    column = [(0.0, column_v), (step_at, column_v), (step_at + PULSE_EDGE, low),
+              (back_at, low), (back_at + PULSE_EDGE, column_v)]
+    sources = [f"vcolumn col_source 0 pwl({' '.join(f'{time:.9g} {level:.6f}' for time, level in column)})",
+               *cds_sources(2, vdd)]
     simulate("chain", folder, includes() + sources + [
-        ".control", f"let stop_time = {stop:.6g}", ".endc", f'.include "{(DECKS / "chain.spice").resolve()}"'])
+        ".control", f"let stop_time = {stop_time(2):.6g}", ".endc",
+        f'.include "{(DECKS / "chain.spice").resolve()}"'])
     waves = waveform.load(folder / "chain.txt")
     time, out, bus, colr, cols = waveform.require(waves, "time", "v(pad)", "v(bus)", "v(colr)", "v(cols)")
     at_bus = reads(time, bus, colr, cols, vdd)
@@ -166,11 +162,19 @@ START = {"rs": True, "rst": False, "shr": True, "shs": True, "colr": True, "cols
          "pre": True, "lg": True}
 
 
+def row_start(row):
+    return FIRST_ROW + row * ROW_TICKS * TICK
+
+
+def stop_time(rows):
+    return row_start(rows) + 1e-6
+
+
 def switch_changes(name, rows):
     """(time, level) of one sequencer output over the start, idle and `rows` rows."""
     changes = [(0.0, START[name]), (1e-6, row_levels(0)[name])]
     for row in range(rows):
-        begin = FIRST_ROW + row * ROW_TICKS * TICK
+        begin = row_start(row)
         for tick in range(1, ROW_TICKS + 1):
             changes.append((begin + (tick - 1) * TICK, row_levels(tick)[name]))
         changes.append((begin + ROW_TICKS * TICK, row_levels(0)[name]))
@@ -189,23 +193,31 @@ def pwl_source(name, node, changes, high, inverted=False):
     return f"{name} {node} 0 pwl({text})"
 
 
+def cds_sources(rows, vdd):
+    """Both phases of the CDS stage's and precharge's switches, at vdd."""
+    sources = []
+    for name in ("shr", "shs", "pre", "colr", "cols"):
+        sources.append(pwl_source(f"v{name}", f"{name}_src", switch_changes(name, rows), vdd))
+        sources.append(pwl_source(f"v{name}_n", f"{name}_n_src", switch_changes(name, rows), vdd, inverted=True))
+    return sources
+
+
 def control_sources(rows, vddd):
     return [pwl_source(f"V{name}", f"{name}_src", switch_changes(name, rows), vddd) for name in START]
 
 
 def photocurrent_source(row):
     amplitude = FRAME_CHARGE_E * measure.ELECTRON / PULSE_LENGTH / AMPS_PER_VOLT
-    begin = FIRST_ROW + row * ROW_TICKS * TICK + PULSE_START
+    begin = row_start(row) + PULSE_START
     points = [(0, 0), (begin, 0), (begin + PULSE_EDGE, amplitude),
               (begin + PULSE_LENGTH, amplitude), (begin + PULSE_LENGTH + PULSE_EDGE, 0)]
     return "Vphot phot_src 0 pwl(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
 
 
 def frames_run(folder, vddd, vdd):
-    stop = FIRST_ROW + 2 * ROW_TICKS * TICK + 1e-6
     simulate("frames", folder, includes() + [
         f'.include "{COLUMN.resolve()}"', *control_sources(2, vddd), photocurrent_source(1),
-        ".control", f"let stop_time = {stop:.6g}", ".endc", f'.include "{(DECKS / "frames.spice").resolve()}"'])
+        ".control", f"let stop_time = {stop_time(2):.6g}", ".endc", f'.include "{(DECKS / "frames.spice").resolve()}"'])
     waves = waveform.load(folder / "frames.txt")
     time, out, phot, colr, cols, shr, shs = waveform.require(
         waves, "time", "v(out)", "v(phot)", "v(xcolumn.colr)", "v(xcolumn.cols)", "v(xcolumn.shr)",

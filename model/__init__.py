@@ -1,4 +1,4 @@
 """Python model of the readout column: conversion gain, noise, mismatch and linearity."""
 
-from model.column import Chain, Node, RANGES
+from model.column import Chain, Node
 from model.detector import Detector

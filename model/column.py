@@ -7,8 +7,6 @@ from scipy.integrate import solve_ivp
 
 from model.detector import ELECTRON, Detector
 
-RANGES = ("high", "low")
-
 
 @dataclass(frozen=True)
 class Node:

@@ -2,7 +2,7 @@
 
 import math
 
-from model.detector import BOLTZMANN, ELECTRON, KELVIN
+from model.detector import BOLTZMANN, KELVIN
 
 
 def ktc_v(cap_f, temp_c):
@@ -25,10 +25,3 @@ def read_noise_e(shares_e, ktc_e):
     """Quadrature sum of the continuous-time shares (from .noise, CDS-weighted)
     and the sampled kT/C."""
     return math.sqrt(sum(value**2 for value in shares_e.values()) + ktc_e**2)
-
-
-def shot_noise_e(signal_e):
-    return math.sqrt(max(signal_e, 0.0))
-
-
-__all__ = ["ELECTRON", "ktc_v", "sampled_ktc_e", "read_noise_e", "shot_noise_e"]

@@ -142,7 +142,8 @@ def source_note(figure, run):
     figure.text(0.01, 0.005, f"model parameters from the model bench of the run in {run}", fontsize=6, color="grey")
 
 
-def photon_transfer(corner, read_noise_e, path, run):
+def photon_transfer(corner, read_noise_e, wells, path, run):
+    """wells: full well in ke- of each range, from the corner's figures."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -154,8 +155,7 @@ def photon_transfer(corner, read_noise_e, path, run):
         signal = column.ramp(corner.node, corner.chain, RAMP_A, charge, range_)
         gain = np.gradient(signal, charge)
         variance = gain**2 * charge + noise_v**2
-        well = linearity(corner, range_)[4]
-        axes.loglog(signal, variance, color=colour, label=f"{range_} gain, full well {well / 1e3:.0f} ke-")
+        axes.loglog(signal, variance, color=colour, label=f"{range_} gain, full well {wells[range_]:.0f} ke-")
     axes.axhline(noise_v**2, color="grey", linestyle=":",
                  label=f"read noise {read_noise_e:.1f} e- ({1e6 * noise_v:.0f} uV), worst corner")
     axes.set_xlabel("mean CDS signal at the output (V)")
@@ -237,7 +237,9 @@ def main(argv):
     results = {name: figures(corners[name], shares, noise_temp) for name in CORNERS}
     GENERATED.mkdir(parents=True, exist_ok=True)
     write_table(results, run, noise_run, GENERATED / "model.rst")
-    photon_transfer(corners["tt_3v3_27c"], results["tt_3v3_27c"]["read_noise_e"], DOC / "photon_transfer.png", run)
+    typical = results["tt_3v3_27c"]
+    photon_transfer(corners["tt_3v3_27c"], typical["read_noise_e"],
+                    {"high": typical["hg_full_well_ke"], "low": typical["full_well_ke"]}, DOC / "photon_transfer.png", run)
     linearity_plot({name: corners[name] for name in CORNERS}, DOC / "linearity.png", run)
     for name in CORNERS:
         print(name, ", ".join(f"{key} {value:.4g}" for key, value in results[name].items()))
