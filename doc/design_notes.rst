@@ -144,6 +144,15 @@ devices alone give a C_G of 2.58 fF (schematic tile, tt). C_0 reads 14.95 fF
 at ff against its 15 fF limit, so a larger follower gate needs the gain that
 an isolated well would give it.
 
+**Two tile builds at once.** The kit's PCell library writes each
+preprocessed PCell module into the temp folder under a fixed name, imports it
+and deletes it. signoff builds a configuration's faults side by side, and a
+clean-clone CI run stopped when one tile build deleted the other's
+rfcmim_code_pre.py. Six builds started together failed five times out of six
+this way. layout/pixel_tile.py now gives the library a temp folder of its own
+before importing it, and six builds started together all passed with
+identical GDS.
+
 **Floating low-gain plates in the noise bench.** With the tile in the noise
 bench, every one of its 16 low-gain plates floats behind an open range
 switch, and the operating point failed with "timestep too small". Each plate

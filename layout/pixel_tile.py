@@ -1,6 +1,9 @@
 # Draws the 4 x 4 pixel tile from the kit's PCells: python3 layout/pixel_tile.py [GDS]
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 PITCH = 15.0
 ROWS = COLUMNS = 4
@@ -40,6 +43,12 @@ kit = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "li
 if not os.path.isdir(kit):
     fail(f"no IHP SG13G2 kit at {kit} (set PDK_ROOT)")
 sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
+
+# The kit's library writes each preprocessed PCell module to the temp folder under a fixed
+# name and deletes it after import, so two builds at once delete each other's files. Each
+# build gets a folder of its own before the import.
+tempfile.tempdir = tempfile.mkdtemp(prefix="pixel_tile_pcells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 try:
     import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 except ImportError as error:
