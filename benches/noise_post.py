@@ -5,11 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.sequence import row_timing
 from readout import measure, report
 
-CDS_INTERVAL_S = 24e-6
-# The reset and signal levels are read 10 ticks of 0.5 us apart
-READ_INTERVAL_S = 5e-6
 SAMPLE_TILE = "xsample_tile"
 BUFFER = ".xread_buffer."
 FIGURES = ("c0_ff", "sample_gain", "read_cap_pf", "bus_cap_pf", "buffer_gain", "rppd_ohm", "rppd_psd")
@@ -133,7 +131,7 @@ def follower_key(netlist):
     return found[0]
 
 
-def shares(run, start, figures, follower_at):
+def shares(run, start, figures, follower_at, timing):
     freq, sample = load_raw(run / f"noise_sample_{start}.raw")
     read_freq, read = load_raw(run / f"noise_read_{start}.raw")
     precharge_freq, precharge = load_raw(run / "noise_precharge.raw")
@@ -151,17 +149,17 @@ def shares(run, start, figures, follower_at):
     follower = group_psd(sample, follower_at)
     flicker = flicker_psd(sample, follower_at)
     result = {
-        "noise_follower_thermal_e": cds_rms(freq, follower - flicker, CDS_INTERVAL_S) / hold_v_per_e,
-        "noise_follower_flicker_e": cds_rms(freq, flicker, CDS_INTERVAL_S) / hold_v_per_e,
-        "noise_holds_e": cds_rms(freq, total_psd(sample) - follower, CDS_INTERVAL_S) / hold_v_per_e,
+        "noise_follower_thermal_e": cds_rms(freq, follower - flicker, timing.cds_interval_s) / hold_v_per_e,
+        "noise_follower_flicker_e": cds_rms(freq, flicker, timing.cds_interval_s) / hold_v_per_e,
+        "noise_holds_e": cds_rms(freq, total_psd(sample) - follower, timing.cds_interval_s) / hold_v_per_e,
     }
 
     # read configuration at the pad, and the bus precharge frozen before each read
     buffer = group_psd(read, BUFFER)
-    switch_v = cds_rms(read_freq, total_psd(read) - buffer, READ_INTERVAL_S)
+    switch_v = cds_rms(read_freq, total_psd(read) - buffer, timing.read_interval_s)
     precharge_v = sampled_rms(precharge_freq, total_psd(precharge)) * (1 - share) * figures["buffer_gain"]
     result["noise_select_e"] = np.sqrt(switch_v**2 + 2 * precharge_v**2) / out_v_per_e
-    result["noise_buffer_e"] = cds_rms(read_freq, buffer, READ_INTERVAL_S) / out_v_per_e
+    result["noise_buffer_e"] = cds_rms(read_freq, buffer, timing.read_interval_s) / out_v_per_e
     total = float(np.sqrt(sum(value**2 for value in result.values())))
     return total, result, out_v_per_e
 
@@ -177,8 +175,9 @@ def main():
         raise NoiseError(f"rppd noise is {rppd_ratio:.3f} of 4kTR")
 
     follower_at = follower_key(run / "cells.spice")
-    total, result, out_v_per_e = shares(run, "10hz", figures, follower_at)
-    high_start_total, _, _ = shares(run, "100hz", figures, follower_at)
+    timing = row_timing()
+    total, result, out_v_per_e = shares(run, "10hz", figures, follower_at, timing)
+    high_start_total, _, _ = shares(run, "100hz", figures, follower_at, timing)
 
     # An estimate: ngspice has no periodic noise analysis, so the sampled circuit is
     # solved as its sampling and read configurations, each weighted by the CDS transfer.
@@ -189,6 +188,8 @@ def main():
     report.figure("noise_low_start_check_pct", 100 * abs(high_start_total - total) / total)
     report.figure("chain_gain_uv_e", out_v_per_e * 1e6)
     report.figure("rppd_noise_ratio", rppd_ratio)
+    report.figure("cds_interval_us", 1e6 * timing.cds_interval_s)
+    report.figure("read_interval_us", 1e6 * timing.read_interval_s)
 
 
 if __name__ == "__main__":

@@ -50,6 +50,13 @@ class RowTiming:
     def last_tick(self, name):
         return self.active_ticks(name)[1]
 
+    def final_tick(self, name):
+        """Last tick in which an output differs from its idle level."""
+        active = np.flatnonzero(self.levels[name] != self.idle[name])
+        if len(active) == 0:
+            raise SequenceError(f"{name} is never active")
+        return int(active[-1]) + 1
+
     @property
     def cds_ticks(self):
         """From the end of the reset sample to the end of the signal sample."""
@@ -58,6 +65,20 @@ class RowTiming:
     @property
     def cds_interval_s(self):
         return self.cds_ticks * self.tick_s
+
+    @property
+    def read_ticks(self):
+        """From the read of the reset level to the read of the signal level."""
+        # colr and cols also close in the clear, so each read is taken at the last
+        # tick of its select's final run.
+        ticks = self.final_tick("cols") - self.final_tick("colr")
+        if ticks <= 0:
+            raise SequenceError(f"the signal level is read {ticks} ticks after the reset level")
+        return ticks
+
+    @property
+    def read_interval_s(self):
+        return self.read_ticks * self.tick_s
 
     @property
     def row_s(self):
@@ -126,6 +147,7 @@ def row_timing(low_gain=False):
 if __name__ == "__main__":
     timing = row_timing()
     print(f"row of {timing.row_ticks} ticks ({1e6 * timing.row_s:g} us), "
-          f"CDS interval {timing.cds_ticks} ticks ({1e6 * timing.cds_interval_s:g} us)")
+          f"CDS interval {timing.cds_ticks} ticks ({1e6 * timing.cds_interval_s:g} us), "
+          f"reads {timing.read_ticks} ticks apart ({1e6 * timing.read_interval_s:g} us)")
     for name in OUTPUTS:
         print(f"{name:10s}", "".join("#" if level else "." for level in timing.levels[name]))

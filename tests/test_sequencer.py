@@ -31,6 +31,12 @@ def test_row_and_cds_interval(timing):
     assert timing.cds_interval_s == pytest.approx(24e-6)
 
 
+def test_read_interval(timing):
+    assert (timing.final_tick("colr"), timing.final_tick("cols")) == (68, 78)
+    assert timing.read_ticks == 10
+    assert timing.read_interval_s == pytest.approx(5e-6)
+
+
 def test_reset_releases_on_an_edge_of_its_own(timing):
     # ticks 0 and row_ticks + 1 are idle, so the row's first and last edges count too
     ticks = range(0, timing.row_ticks + 2)
@@ -97,3 +103,36 @@ def test_failed_icarus_run_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(sequence, "RTL", broken)
     with pytest.raises(SequenceError):
         row_timing()
+
+
+def row_of(ticks, runs):
+    """A RowTiming of 0.25 us ticks whose outputs are active in the given runs of ticks."""
+    idle = {name: name == "rst_n_pix" for name in sequence.OUTPUTS}
+    levels = {name: np.full(ticks, idle[name]) for name in sequence.OUTPUTS}
+    for name, first, last in runs:
+        levels[name][first - 1:last] = not idle[name]
+    return sequence.RowTiming(tick_s=0.25e-6, levels=levels, idle=idle)
+
+
+# colr and cols also clear the holds in tick 2, as in the RTL
+SHORT_ROW = [("rs", 1, 49), ("rst_n_pix", 1, 3), ("pre", 2, 2), ("colr", 2, 2), ("cols", 2, 2),
+             ("shr", 3, 9), ("shs", 27, 32), ("colr", 35, 40), ("cols", 43, 49)]
+
+
+def test_intervals_of_other_tick_counts():
+    timing = row_of(50, SHORT_ROW)
+    assert (timing.cds_ticks, timing.read_ticks) == (23, 9)
+    assert timing.cds_interval_s == pytest.approx(5.75e-6)
+    assert timing.read_interval_s == pytest.approx(2.25e-6)
+
+
+@pytest.mark.parametrize(
+    "runs",
+    [
+        [run for run in SHORT_ROW if run[0] != "cols"],
+        [*SHORT_ROW[:-2], ("colr", 43, 49), ("cols", 35, 40)],
+    ],
+)
+def test_missing_or_reversed_reads_fail(runs):
+    with pytest.raises(SequenceError):
+        row_of(50, runs).read_interval_s
