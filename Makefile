@@ -76,6 +76,12 @@ column-spread: build deps
 	signoff sim signoff/readout.toml column --corner tt_3v3_27c --samples 30
 	$(PYTHON) -m benches.column_spread build/signoff/readout.sim.column
 
+# Regenerates model/column_spread.json, the column's gain sigma over the same samples,
+# which the model bench compares its own with at tt. JOBS=N limits signoff's cores.
+.PHONY: column-spread-reference
+column-spread-reference: build deps
+	$(PYTHON) -m benches.column_spread --reference $(if $(JOBS),--jobs $(JOBS))
+
 # Short benches at the crossings of the corners, outside CI, on 3 cores at most
 .PHONY: crossings
 crossings: build

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import column_spread
 from benches.sequence import row_timing
 from model import Chain, Detector, Node
 from model import column as chain_model
@@ -265,22 +266,23 @@ def frames_run(folder, timing, vddd, vdd):
 # Mismatch samples
 
 def mismatch_runs(folder, timing, vddd, reset_v):
-    """Reset levels of the reset run's mismatch samples, and follower gains and own
-    capacitances at the nominal reset level of the node run's."""
-    levels, gains, owns = [], [], []
+    """Reset levels of the reset run's mismatch samples, and the node run's tables of
+    each of its own samples with their follower gains and own capacitances at the
+    nominal reset level."""
+    levels, samples = [], []
     for seed in NODE_SEEDS:
         sample = folder / f"mismatch_{seed}"
         sample.mkdir(exist_ok=True)
         header = mismatch_header(sample, seed)
-        tables = node_run(sample, header)
-        gains.append(np.interp(reset_v, tables["level_v"], tables["follower_gain"]))
-        owns.append(np.interp(reset_v, tables["level_v"], tables["own_high_f"]))
+        samples.append(node_run(sample, header))
         if seed in RESET_SEEDS:
             levels.append(reset_run(sample, timing, vddd, header)[0])
-    levels, gains, owns = np.array(levels), np.array(gains), np.array(owns)
+    levels = np.array(levels)
+    gains = np.array([np.interp(reset_v, tables["level_v"], tables["follower_gain"]) for tables in samples])
+    owns = np.array([np.interp(reset_v, tables["level_v"], tables["own_high_f"]) for tables in samples])
     if len(levels) != len(RESET_SEEDS) or min(np.ptp(levels), np.ptp(gains), np.ptp(owns)) == 0:
         raise BenchError("the mismatch samples agree exactly, so mismatch did not act")
-    return levels, gains, owns
+    return levels, samples, gains, owns
 
 
 # Bench
@@ -291,8 +293,22 @@ def typical_ratio():
     return float(data["range_ratio"])
 
 
+def column_comparison(corner, spread):
+    """The model's gain sigma over the column bench's own, whose samples exist at tt
+    alone. A missing or garbled reference fails the bench."""
+    if corner != column_spread.CORNER:
+        print(f"# the column bench's {column_spread.SAMPLES} mismatch samples exist at {column_spread.CORNER} only, "
+              "so the model's gain sigma is not compared with them here")
+        return
+    column_sigma = column_spread.read_reference()
+    print(f"# the column bench's gain sigma over its {column_spread.SAMPLES} samples, {column_sigma:.4f}%, "
+          f"from {column_spread.REFERENCE}")
+    report.figure("cg_sigma_to_column", 100 * spread / column_sigma)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ["SIGNOFF_CORNER"]
     temp = float(os.environ["SIGNOFF_TEMP"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddd = float(os.environ["SIGNOFF_VDDD"])
@@ -317,16 +333,22 @@ def main():
     modelled = chain_model.conversion_gain(node, chain, charge, "high")
     ratio = chain_model.range_ratio(node, chain)
 
-    # gain spread, each term from its own block figure
-    levels, gains, owns = mismatch_runs(folder, timing, vddd, reset_v)
+    # gain spread
+    # The follower and the node's own capacitance share the node run's samples, so the
+    # model takes both from each sample at once. Each alone is kept for the printout.
+    levels, samples, gains, owns = mismatch_runs(folder, timing, vddd, reset_v)
+    sample_gains = mismatch.sample_gains(node, chain, samples, charge)
     hold_sigma = mismatch.mim_sigma(mismatch.HOLD_SIDE_UM, mismatch.HOLD_SIDE_UM)
     terms = {
         "holds": (1 - share) * hold_sigma,
         "reset": mismatch.reset_sigma(node, chain, levels, charge),
-        "follower": mismatch.relative_sigma(gains),
-        "node": mismatch.node_sigma(node, owns),
+        "node_run": mismatch.relative_sigma(sample_gains),
     }
-    spread = mismatch.gain_sigma(share, hold_sigma, terms["follower"], terms["node"], terms["reset"])
+    spread = mismatch.gain_sigma(share, hold_sigma, terms["node_run"], terms["reset"])
+    alone = {
+        "follower": mismatch.relative_sigma(mismatch.sample_gains(node, chain, samples, charge, own=False)),
+        "node": mismatch.relative_sigma(mismatch.sample_gains(node, chain, samples, charge, follower=False)),
+    }
 
     print("# model figures from block runs at this corner; the transistor gain from the column's frames")
     report.figure("cg_error_pct", 100 * abs(modelled / measured - 1))
@@ -355,21 +377,27 @@ def main():
     report.figure("cg_sigma_model_pct", 100 * spread)
     for name, value in terms.items():
         report.figure(f"cg_sigma_{name}_pct", 100 * value)
+    print("# the node run's follower and own capacitance each alone, which do not add in quadrature")
+    for name, value in alone.items():
+        report.figure(f"cg_sigma_{name}_alone_pct", 100 * value)
+    report.figure("follower_own_correlation", np.corrcoef(gains, owns)[0, 1])
     report.figure("reset_level_sigma_mv", 1e3 * np.std(levels, ddof=1))
 
     parameters = {
-        "corner": os.environ.get("SIGNOFF_CORNER", ""), "temp_c": temp, "vdd": vdd,
+        "corner": corner, "temp_c": temp, "vdd": vdd,
         "netlist": os.environ["SIGNOFF_NETLIST"], "reset_v": reset_v, "common_v": COMMON_V,
         "column_v": column_v, "share": share, "buffer_gain": buffer_gain, "range_ratio": ratio,
         "cg_hg_model_v_e": modelled, "cg_hg_transistor_v_e": measured,
         "frame_charge_e": charge, "frame_cds_v": list(values),
         "cds_interval_s": timing.cds_interval_s, "row_s": timing.row_s,
-        "gain_sigma": spread, "gain_sigma_terms": terms, "mismatch_node_seeds": list(NODE_SEEDS), "mismatch_reset_seeds": list(RESET_SEEDS),
+        "gain_sigma": spread, "gain_sigma_terms": terms, "gain_sigma_alone": alone,
+        "mismatch_node_seeds": list(NODE_SEEDS), "mismatch_reset_seeds": list(RESET_SEEDS),
         "mismatch_reset_v": levels.tolist(), "mismatch_follower_gain": gains.tolist(),
-        "mismatch_own_high_f": owns.tolist(),
+        "mismatch_own_high_f": owns.tolist(), "mismatch_cg_hg_v_e": sample_gains.tolist(),
         **{key: np.asarray(value).tolist() for key, value in tables.items()},
     }
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
+    column_comparison(corner, spread)
 
 
 if __name__ == "__main__":

@@ -38,10 +38,12 @@ def offset_sigma_v(hold_level_v, precharge_v, share, buffer_gain, hold_sigma, in
     return buffer_gain * math.hypot(holds, share * math.sqrt(2) * injection_sigma_v)
 
 
-def gain_sigma(share, hold_sigma, follower_sigma=0.0, node_sigma=0.0, reset_sigma=0.0):
-    """Relative sigma of the conversion gain: the signal hold's share, the follower
-    gain, the node capacitance and the reset level add in quadrature."""
-    return math.sqrt(((1 - share) * hold_sigma) ** 2 + follower_sigma**2 + node_sigma**2 + reset_sigma**2)
+def gain_sigma(share, hold_sigma, node_run_sigma=0.0, reset_sigma=0.0):
+    """Relative sigma of the conversion gain. The follower gain and the node's own
+    capacitance come from the same samples of the node run and are correlated, so
+    they enter together as the spread of the model's gain over those samples. The
+    holds and the reset level are drawn apart from them and add in quadrature."""
+    return math.sqrt(((1 - share) * hold_sigma) ** 2 + node_run_sigma**2 + reset_sigma**2)
 
 
 def relative_sigma(values):
@@ -59,6 +61,23 @@ def reset_sigma(node, chain, levels_v, charge_e):
     return relative_sigma(gains)
 
 
-def node_sigma(node, own_f):
-    """Spread of the node's own capacitance at the reset level, as a share of C_0."""
-    return float(np.std(own_f, ddof=1)) / node.capacitance(node.reset_v, "high")
+def sample_node(node, tables, own=True, follower=True):
+    """The nominal node with one mismatch sample's own capacitance, its follower, or
+    both, at the nominal reset level. The sample's tables are taken onto the
+    nominal levels, so that either part can be swapped alone."""
+    def table(name):
+        return np.interp(node.level_v, tables["level_v"], tables[name])
+
+    changes = {}
+    if own:
+        changes.update(own_high_f=table("own_high_f"), own_low_f=table("own_low_f"))
+    if follower:
+        changes.update(follower_gain=table("follower_gain"), transfer_in_v=np.asarray(tables["transfer_in_v"]),
+                       transfer_out_v=np.asarray(tables["transfer_out_v"]))
+    return dataclasses.replace(node, **changes)
+
+
+def sample_gains(node, chain, samples, charge_e, own=True, follower=True):
+    """High-gain frame gain of the model on each mismatch sample of the node run."""
+    return np.array([column.conversion_gain(sample_node(node, tables, own, follower), chain, charge_e, "high")
+                     for tables in samples])

@@ -143,9 +143,54 @@ def test_offset_from_hold_mismatch():
     assert mismatch.gain_sigma(0.9, 0.0) == 0.0
 
 
-def test_gain_sigma_adds_every_term_in_quadrature():
+def test_gain_sigma_adds_holds_node_run_and_reset_in_quadrature():
     assert mismatch.gain_sigma(0.9, 0.0, reset_sigma=0.003) == pytest.approx(0.003)
-    assert mismatch.gain_sigma(0.5, 0.02, 0.003, 0.0, 0.004) == pytest.approx(math.sqrt(0.01**2 + 0.003**2 + 0.004**2))
+    assert mismatch.gain_sigma(0.5, 0.02, 0.003, 0.004) == pytest.approx(math.sqrt(0.01**2 + 0.003**2 + 0.004**2))
+
+
+def tables_of(node):
+    """A node's tables as the node run gives them for one mismatch sample."""
+    names = ("level_v", "own_high_f", "own_low_f", "follower_gain", "transfer_in_v", "transfer_out_v")
+    return {name: getattr(node, name) for name in names}
+
+
+# Two patterns of seven samples, uncorrelated with each other
+DRAWS = np.array([-1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5])
+OTHER = np.array([1.0, -1.0, -0.5, 1.0, -0.5, -1.0, 1.0])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_correlated_follower_and_node_are_taken_seed_by_seed(sign):
+    node = flat_node()
+    chain = Chain(share=0.9, buffer_gain=1.0)
+    owns = 10e-15 * (1 + 0.004 * DRAWS)
+    followers = 0.8 * (1 + 0.004 * (sign * 0.8 * DRAWS + 0.6 * OTHER))
+    samples = [tables_of(flat_node(own_f=own, gain=follower)) for own, follower in zip(owns, followers)]
+
+    # the gain goes as the follower over the capacitance, sample by sample
+    seeds = mismatch.relative_sigma(mismatch.sample_gains(node, chain, samples, 6000))
+    assert seeds == pytest.approx(mismatch.relative_sigma(followers / owns), rel=1e-3)
+    follower = mismatch.relative_sigma(mismatch.sample_gains(node, chain, samples, 6000, own=False))
+    own = mismatch.relative_sigma(mismatch.sample_gains(node, chain, samples, 6000, follower=False))
+    assert follower == pytest.approx(mismatch.relative_sigma(followers), rel=1e-3)
+    assert own == pytest.approx(mismatch.relative_sigma(1 / owns), rel=1e-3)
+
+    # a follower that rises with the capacitance cancels part of it, one that falls adds
+    quadrature = math.hypot(follower, own)
+    if sign > 0:
+        assert seeds < 0.5 * quadrature
+    else:
+        assert seeds > 1.25 * quadrature
+
+
+def test_a_sample_swaps_only_the_parts_asked_for():
+    node = flat_node()
+    sample = tables_of(flat_node(own_f=12e-15, gain=0.7))
+    assert mismatch.sample_node(node, sample, follower=False).own(2.6, "high") == pytest.approx(12e-15)
+    assert mismatch.sample_node(node, sample, follower=False).gain(2.6) == pytest.approx(0.8)
+    assert mismatch.sample_node(node, sample, own=False).own(2.6, "high") == pytest.approx(10e-15)
+    assert mismatch.sample_node(node, sample, own=False).gain(2.6) == pytest.approx(0.7)
+    assert mismatch.sample_node(node, sample).reset_v == node.reset_v
 
 
 def test_reset_level_spread_without_a_junction_leaves_the_gain():
