@@ -15,8 +15,10 @@ LAYERS = {
     "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
     "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0), "Passiv": (9, 0),
     "NWell": (31, 0), "nBuLay": (32, 0), "ThickGateOx": (44, 0), "prBoundary": (189, 0),
+    "NoMetFiller": (160, 0),
 }
 PIN = 2
+NOFILL = 23
 
 # Bump pad: an indium bump on under-bump metal needs an opening of 4 um or more, with
 # TopMetal2 2.1 um or more all round it (Pas.c). The kit's deck checks Pas.c only inside
@@ -86,8 +88,8 @@ def box(x1, y1, x2, y2):
     return db.DBox(x1, y1, x2, y2).to_itype(layout.dbu)
 
 
-def rect(cell, name, x1, y1, x2, y2):
-    cell.shapes(layer(name)).insert(db.DBox(x1, y1, x2, y2))
+def rect(cell, name, x1, y1, x2, y2, datatype=None):
+    cell.shapes(layer(name, datatype)).insert(db.DBox(x1, y1, x2, y2))
 
 
 def square(cell, name, x, y, size):
@@ -314,6 +316,14 @@ for (lower, upper), cut in cuts.items():
     via = "Cont" if upper == "Metal1" else VIAS[LEVELS.index(lower)]
     pixel.shapes(layer(via)).insert(cut.interacting(tied[lower]).interacting(tied[upper]))
 
+# Fill exclusion
+# A chip's filler would put floating metal beside the pads, where the tile keeps its own
+# fill out, so NoMetFiller over the pixel keeps the kit's fillers off every metal. The
+# box stops short of the pixel's edge, so that in an array the boxes stay separate.
+NOFILL_INSET = 0.05
+inside = db.Region(box(NOFILL_INSET, NOFILL_INSET, PITCH - NOFILL_INSET, PITCH - NOFILL_INSET))
+pixel.shapes(layer("NoMetFiller")).insert(inside)
+
 # Tile
 for row in range(ROWS):
     for column in range(COLUMNS):
@@ -367,6 +377,29 @@ if not (gates & openings).is_empty():
 if problems:
     fail("bump pad: " + "; ".join(problems))
 
+# Every pixel under NoMetFiller
+pixels = db.Region()
+for row in range(ROWS):
+    for column in range(COLUMNS):
+        pixels.insert(box(column * PITCH, row * PITCH, (column + 1) * PITCH, (row + 1) * PITCH).enlarged(-um(NOFILL_INSET), -um(NOFILL_INSET)))
+if not (pixels - db.Region(tile.begin_shapes_rec(layer("NoMetFiller")))).is_empty():
+    fail("a pixel lies outside NoMetFiller")
+
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 layout.write(OUTPUT)
 print(f"wrote {OUTPUT}")
+
+# Integration copy with Activ and GatPoly nofill
+# Magic reads 1/23 and 5/23 as obstructions that change the extracted capacitance, so the
+# signed-off GDS goes without them and the chip team gets this copy. The nofill is cut
+# back from the drawn diffusion and poly, where the fillers' own spacings keep fill out.
+devices = drawn("Activ") + drawn("GatPoly")
+for name in ("Activ", "GatPoly"):
+    pixel.shapes(layer(name, NOFILL)).insert(inside - devices)
+covered = db.Region(tile.begin_shapes_rec(layer("Activ", NOFILL))) + db.Region(tile.begin_shapes_rec(layer("Activ")))
+covered += db.Region(tile.begin_shapes_rec(layer("GatPoly")))
+if not (pixels - covered).is_empty():
+    fail("a pixel lies outside the Activ nofill")
+INTEGRATION = OUTPUT.replace(".gds", "_integration.gds")
+layout.write(INTEGRATION)
+print(f"wrote {INTEGRATION}")
