@@ -280,6 +280,9 @@ shadow = db.Region(box(PAD_LEFT, PAD_BOTTOM, PAD_LEFT + PAD, PAD_BOTTOM + PAD)).
 near_int = db.Region(box(INT[0] - 2.2, INT[1] - 2.2, INT[0] + 2.2, INT[1] + 2.2))
 base = db.Region(box(0.35, 0.35, PITCH - 0.35, PITCH - 0.35)) - shadow - near_int
 above = db.Region(box(0.15, PAD_BOTTOM + PAD + 0.3, PITCH - 0.15, PITCH - 0.15))
+# Metal4 and Metal5 lie nearest the pads' fringe, so their fill keeps 0.6 um further back
+# from the pad edges. Further back still, Metal1, Metal2 and Metal4 miss their density.
+setback = db.Region(box(0.15, PAD_BOTTOM + PAD + 0.9, PITCH - 0.15, PITCH - 0.75))
 poly_zone = db.Region(box(0.35, 8.5, 6.6, PITCH - 0.35))
 
 fill = {
@@ -291,7 +294,8 @@ for name in LEVELS[:5]:
     others = drawn(name) - vss.get(name, db.Region())
     if name == "Metal5":
         others += drawn("TopMetal1").sized(um(0.3))
-    fill[name] = clean((above - others.sized(um(0.3))) | vss.get(name, db.Region()), 0.5)
+    region = above if name not in ("Metal4", "Metal5") else setback
+    fill[name] = clean((region - others.sized(um(0.3))) | vss.get(name, db.Region()), 0.5)
 
 # Every piece must reach vss: the p+ fill through the substrate, the rest through vias
 links = [("Activ", "Metal1", 0.2), ("GatPoly", "Metal1", 0.2)]
