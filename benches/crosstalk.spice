@@ -140,15 +140,16 @@ echo "int01_pct = $&int01_pct"
 echo "int10_pct = $&int10_pct"
 echo "int12_pct = $&int12_pct"
 echo "int21_pct = $&int21_pct"
-let neighbour_max_pct = int01_pct
-if int10_pct > neighbour_max_pct
-  let neighbour_max_pct = int10_pct
+* Largest magnitude, so a neighbour pulled the other way counts too
+let neighbour_max_pct = abs(int01_pct)
+if abs(int10_pct) > neighbour_max_pct
+  let neighbour_max_pct = abs(int10_pct)
 end
-if int12_pct > neighbour_max_pct
-  let neighbour_max_pct = int12_pct
+if abs(int12_pct) > neighbour_max_pct
+  let neighbour_max_pct = abs(int12_pct)
 end
-if int21_pct > neighbour_max_pct
-  let neighbour_max_pct = int21_pct
+if abs(int21_pct) > neighbour_max_pct
+  let neighbour_max_pct = abs(int21_pct)
 end
 let step_mv = 1000*(row1_before_11-row1_after_11)
 echo "step_mv = $&step_mv"
