@@ -22,11 +22,13 @@ cref vdd iref 1p
 * With row 1 selected instead, the column line of pixel (1,1) would reach the
 * pixels above and below it through their floating guards, a disturbance that
 * their next reset clears before they are read.
-vrow_source rs_source 0 {vdd}
+erow_source rs_source 0 vdd 0 1
 rrow rs_source rs 1k
-vreset_n_source rst_n_source 0 pwl(0 0 2u 0 2.05u {vdd})
+vrelease release 0 pwl(0 0 2u 0 2.05u 1)
+breset_n_source rst_n_source 0 v=v(vdd)*v(release)
 rreset_n rst_n_source rst_n 1k
-vhigh_gain_source hg_n_source 0 pwl(0 0 0.5u 0 0.55u {vdd})
+vhigh_gain_ramp high_gain_ramp 0 pwl(0 0 0.5u 0 0.55u 1)
+bhigh_gain_source hg_n_source 0 v=v(vdd)*v(high_gain_ramp)
 rhigh_gain hg_n_source hg_n 1k
 voff off 0 0
 
@@ -116,43 +118,73 @@ xrow2_load3 row2_col3 vbn vbc 0 column_load
 
 .control
 set num_threads=1
-save v(row1_11) v(row1_10) v(row1_12) v(row0_11) v(row0_01) v(row2_11) v(row2_21)
-tran 10n 8.5u 0 20n
-meas tran row1_before_11 find v(row1_11) at=4.9u
-meas tran row1_after_11 find v(row1_11) at=8u
-meas tran row1_before_10 find v(row1_10) at=4.9u
-meas tran row1_after_10 find v(row1_10) at=8u
-meas tran row1_before_12 find v(row1_12) at=4.9u
-meas tran row1_after_12 find v(row1_12) at=8u
-meas tran row0_before_11 find v(row0_11) at=4.9u
-meas tran row0_after_11 find v(row0_11) at=8u
-meas tran row0_before_01 find v(row0_01) at=4.9u
-meas tran row0_after_01 find v(row0_01) at=8u
-meas tran row2_before_11 find v(row2_11) at=4.9u
-meas tran row2_after_11 find v(row2_11) at=8u
-meas tran row2_before_21 find v(row2_21) at=4.9u
-meas tran row2_after_21 find v(row2_21) at=8u
-let int10_pct = 100*(row1_after_10-row1_before_10)/(row1_after_11-row1_before_11)
-let int12_pct = 100*(row1_after_12-row1_before_12)/(row1_after_11-row1_before_11)
-let int01_pct = 100*(row0_after_01-row0_before_01)/(row0_after_11-row0_before_11)
-let int21_pct = 100*(row2_after_21-row2_before_21)/(row2_after_11-row2_before_11)
-echo "int01_pct = $&int01_pct"
-echo "int10_pct = $&int10_pct"
-echo "int12_pct = $&int12_pct"
-echo "int21_pct = $&int21_pct"
-* Largest magnitude, so a neighbour pulled the other way counts too
-let neighbour_max_pct = abs(int01_pct)
-if abs(int10_pct) > neighbour_max_pct
-  let neighbour_max_pct = abs(int10_pct)
+save v(row1_11) v(row1_10) v(row1_12) v(row0_11) v(row0_01) v(row2_11) v(row2_21) v(vdd)
+* The corner's own supply and temperature first, then the four extremes of the
+* specification's range at the corner's process. The figures are of the run with
+* the largest neighbour.
+set worst = 0
+foreach run 0 1 2 3 4
+  if $run = 1
+    option temp=-40
+    alter vsupply dc=3.0
+  end
+  if $run = 2
+    alter vsupply dc=3.6
+  end
+  if $run = 3
+    option temp=85
+    alter vsupply dc=3.0
+  end
+  if $run = 4
+    alter vsupply dc=3.6
+  end
+  tran 10n 8.5u 0 20n
+  meas tran row1_before_11 find v(row1_11) at=4.9u
+  meas tran row1_after_11 find v(row1_11) at=8u
+  meas tran row1_before_10 find v(row1_10) at=4.9u
+  meas tran row1_after_10 find v(row1_10) at=8u
+  meas tran row1_before_12 find v(row1_12) at=4.9u
+  meas tran row1_after_12 find v(row1_12) at=8u
+  meas tran row0_before_11 find v(row0_11) at=4.9u
+  meas tran row0_after_11 find v(row0_11) at=8u
+  meas tran row0_before_01 find v(row0_01) at=4.9u
+  meas tran row0_after_01 find v(row0_01) at=8u
+  meas tran row2_before_11 find v(row2_11) at=4.9u
+  meas tran row2_after_11 find v(row2_11) at=8u
+  meas tran row2_before_21 find v(row2_21) at=4.9u
+  meas tran row2_after_21 find v(row2_21) at=8u
+  let int10_pct = 100*(row1_after_10-row1_before_10)/(row1_after_11-row1_before_11)
+  let int12_pct = 100*(row1_after_12-row1_before_12)/(row1_after_11-row1_before_11)
+  let int01_pct = 100*(row0_after_01-row0_before_01)/(row0_after_11-row0_before_11)
+  let int21_pct = 100*(row2_after_21-row2_before_21)/(row2_after_11-row2_before_11)
+  * Largest magnitude, so a neighbour pulled the other way counts too
+  let neighbour_max_pct = abs(int01_pct)
+  if abs(int10_pct) > neighbour_max_pct
+    let neighbour_max_pct = abs(int10_pct)
+  end
+  if abs(int12_pct) > neighbour_max_pct
+    let neighbour_max_pct = abs(int12_pct)
+  end
+  if abs(int21_pct) > neighbour_max_pct
+    let neighbour_max_pct = abs(int21_pct)
+  end
+  let step_mv = 1000*(row1_before_11-row1_after_11)
+  let supply = v(vdd)[0]
+  echo "condition $run: $&supply V, neighbours $&int01_pct $&int10_pct $&int12_pct $&int21_pct %"
+  if neighbour_max_pct > $worst
+    set worst = $&neighbour_max_pct
+    set int01 = $&int01_pct
+    set int10 = $&int10_pct
+    set int12 = $&int12_pct
+    set int21 = $&int21_pct
+    set step = $&step_mv
+  end
 end
-if abs(int12_pct) > neighbour_max_pct
-  let neighbour_max_pct = abs(int12_pct)
-end
-if abs(int21_pct) > neighbour_max_pct
-  let neighbour_max_pct = abs(int21_pct)
-end
-let step_mv = 1000*(row1_before_11-row1_after_11)
-echo "step_mv = $&step_mv"
-echo "neighbour_max_pct = $&neighbour_max_pct"
+echo "int01_pct = $int01"
+echo "int10_pct = $int10"
+echo "int12_pct = $int12"
+echo "int21_pct = $int21"
+echo "step_mv = $step"
+echo "neighbour_max_pct = $worst"
 .endc
 .end
