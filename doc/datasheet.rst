@@ -296,10 +296,24 @@ The 4 by 4 pixel tile at 15 um pitch, drawn from the kit's PCells, with the
 fill that the kit's density rules need. Each bump pad is an 8.2 um TopMetal2
 square with a 4.0 um Passiv opening for an indium bump, with no transistor
 channel under the opening. Its extracted netlist stands for rows 0 to 3 of
-the column in every bench above, with the interior pixel (1,1) active. A
-charge on one pixel moves each of its four nearest neighbours by at most
-1.47% as much (tile_crosstalk above, with the bench detector on every
-pixel).
+the column in every bench above, with the interior pixel (1,1) active.
+C_0 is taken at each corner and at the four extremes of supply and
+temperature, with rows 0, 2 and 3 held in reset as in the column, and the
+tile_node_capacitance row holds the largest. A charge on one pixel moves
+each of its four nearest neighbours by at most 1.47% as much (tile_crosstalk
+above, over the same conditions, with the bench detector on every pixel).
+That figure is the ROIC side only. The indium bumps facing each other across
+the underfill and the detector array's own coupling are not in the bench and
+add to it.
+
+The tile keeps its own fill away from the pads, so the chip's fillers must
+stay out of the pixel array. Every pixel carries a NoMetFiller box (160/0),
+which the kit's fillers honour on Metal1 to TopMetal2. ``make gds`` also
+writes build/gds/pixel_tile_integration.gds, which adds Activ and GatPoly
+nofill (1/23 and 5/23) around the drawn devices. Those two layers are left
+out of the signed-off GDS because Magic reads them as obstructions and
+extracts C_0 0.29 fF low with them. A chip team should place the
+integration copy, or draw the same nofill over the array.
 
 Model against transistors
 -------------------------

@@ -153,6 +153,74 @@ this way. layout/pixel_tile.py now gives the library a temp folder of its own
 before importing it, and six builds started together all passed with
 identical GDS.
 
+**Fill exclusion for the chip.** The tile draws its own fill and keeps it
+out of the pads' shadow and the band between the pads of a row, but a chip's
+filler would put its own floating metal there. With metal fill beside the pads
+C_0 read 15.57 fF against 14.75 fF without (see "Fill beside the pads"), so
+every pixel now carries a NoMetFiller box (160/0), which the kit's metal
+fillers for Metal1 to TopMetal2 all honour. The boxes stop 0.05 um short of the
+pixel edge, so that in an array they stay separate polygons. The tile script
+stops the build when a pixel lies outside one. We also drew Activ and GatPoly
+nofill (1/23, 5/23) on the tile, but Magic reads those layers as obstructions
+that replace the diffusion and poly under them. Drawn over the whole pixel
+they broke LVS, and cut back from the drawn devices they left LVS clean but
+took 0.29 fF off C_0 (14.66 against 14.95 fF at ff, tile configuration), which
+is an extraction fault and not the layout. The signed-off GDS therefore
+carries NoMetFiller alone, and ``make gds`` also writes
+build/gds/pixel_tile_integration.gds with the Activ and GatPoly nofill added
+for the chip team. The kit's DRC deck (run_drc.py) found no violation on that
+copy, run once outside CI.
+
+**C_0 at its worst conditions.** The tile_node bench measured C_0 at each
+corner's own supply and temperature with every row released, while the
+column holds rows 0, 2 and 3 in reset. It now holds those rows in reset too
+and repeats the charge step at the four extremes of supply and temperature,
+and c0_ff is the largest. At ss, 85 C and 3.0 V C_0 was 15.0005 fF, over the
+15 fF row, where the corners alone gave at most 14.948 fF. The detector's
+junction and the wiring both grow with temperature. Metal4 and Metal5 fill
+now keeps 0.6 um further from the pad edges, and C_0 is 14.958 to 14.989 fF
+(tile configuration, worst at ss, 85 C, 3.0 V). The crosstalk bench repeats
+its steps at the same conditions, and its worst is 1.473% at ff, -40 C and
+3.6 V, where C_0 is least.
+
+**No room for a C_0 guard band.** A charge on pixel (1,1) reaches a
+neighbour through the pad-to-pad coupling, 0.2145 to 0.2165 fF as extracted,
+which the 8.2 um pads at 15 um pitch fix. Crosstalk is that coupling over C_0,
+so the crosstalk row needs C_0 above about 14.56 fF and the C_0 row needs it
+below 15 fF, at every condition. C_0 itself spans 0.14 fF over supply and
+temperature, which leaves about 0.3 fF to share between the two rows. An
+extraction guard band of 0.3 fF on C_0 would put crosstalk at 1.50% at -40 C
+and 3.6 V. The margins are now 0.011 fF on C_0 and 0.027 points on crosstalk.
+These attempts to move C_0 lower failed (tile configuration):
+
+#. Metal fill kept 1.2 um from the pad edges on every layer gave 14.943 fF,
+   but Metal1, Metal2 and Metal4 then missed their 35% density.
+#. The guard's Metal2 to Metal5 plates widened over the whole pad gave
+   14.928 fF, but the follower's source then reached the right-hand
+   neighbour's low-gain plate and crosstalk rose to 1.55%. Kept to the
+   middle of the pad they took only 0.004 fF off. The planted fault
+   guard_plates_to_edge keeps the first case, and the crosstalk row
+   catches it at 1.555 to 1.561%.
+#. The TopMetal1 guard reaching 2 um past the pad edges gave 14.85 fF and
+   1.503% at ss (see "Guard under the pad").
+#. Octagonal pads and openings read 0.09 fF of pad-to-pad coupling, but Magic
+   counted only the flat edges that face each other and none on the 45 degree
+   edges. A hand estimate of the facing edges puts the real coupling about
+   15% below the square pad's, so the octagon was not kept.
+
+A guard band needs less coupling between the pads, which a larger pitch or a
+smaller opening would give. The item is open in signoff/pending.
+
+**Crosstalk on the ROIC side only.** The crosstalk row holds the coupling
+that the extraction sees, mostly between the TopMetal2 pads. The indium
+bumps that face each other across the underfill, and the detector array's
+own coupling, are not in the bench detector and add to it. The reference
+paper notes that such coupling makes the photon-transfer estimate of the
+node capacitance read high in small pixels ("Infrared ROIC for very low flux
+and very low noise applications", Section 4.2). The row and the datasheet say
+ROIC side only. The bench now takes the largest magnitude of the four
+neighbours, so a neighbour pulled the other way counts as well.
+
 **Floating low-gain plates in the noise bench.** With the tile in the noise
 bench, every one of its 16 low-gain plates floats behind an open range
 switch, and the operating point failed with "timestep too small". Each plate

@@ -12,6 +12,7 @@ sequencer side by side, with the tile's GDS measured and the noise bench's
 spectra split by device, and from a review of the plan for an arrayable
 pixel, lower read noise and Fowler sampling. Rows 26, 31, 37 and 38 belong
 to the read-noise work that follows, and their cover is planned there.
+Rows 39 to 43 come from a review of the arrayable tile and the model.
 
 .. list-table::
    :header-rows: 1
@@ -336,3 +337,45 @@ to the read-noise work that follows, and their cover is planned there.
      - Planned: row time and pixel rate per N; noise weighted by the real
        sample and read instants.
      - planned with the Fowler-N mode
+   * - 39
+     - The tile draws no fill exclusion, so a chip's filler would put floating
+       metal beside the pads, where C_0 read 15.57 fF against 14.75 fF
+       without it.
+     - C_0 and crosstalk fail on the chip while every bench passes
+     - NoMetFiller over every pixel. Activ and GatPoly nofill go into an
+       integration copy of the GDS, because Magic reads them as
+       obstructions. The datasheet states the exclusion.
+     - tile script's own check; tile DRC; open item tile_activ_nofill
+   * - 40
+     - The crosstalk row holds only the ROIC's pad-to-pad coupling. The
+       bumps facing each other are not in the bench, and 0.005 fF more per
+       neighbour fails the row.
+     - a ROIC-side figure presented as the pixel's
+     - Row, bench and datasheet say ROIC side only. The guard band is
+       0.027 points, and a larger one needs less pad coupling.
+     - ``tile_crosstalk``; open item tile_guard_band
+   * - 41
+     - tile_node missed the worst conditions (ss at 85 C, ff at 3.0 V) and
+       released every row, while the column holds three in reset.
+     - C_0 margin inside extraction error
+     - tile_node holds rows 0, 2 and 3 in reset and takes C_0 at the four
+       extremes of supply and temperature. C_0 was 15.0005 fF and is now
+       14.989 fF after a fill setback. The 0.3 fF guard band would put
+       crosstalk at 1.50%.
+     - ``tile_node_capacitance``; open item tile_guard_band
+   * - 42
+     - The noise post script kept the 24 us CDS interval and the 5 us read
+       interval by hand.
+     - noise figures drift from the RTL
+     - Both intervals come from the sequencer's trace, and the bench prints
+       them.
+     - noise bench; tests/test_sequencer.py, tests/test_noise_post.py
+   * - 43
+     - The model added the follower and node-capacitance spreads in
+       quadrature though they come from the same seeds, and its ratio to the
+       column's spread was copied by hand.
+     - the model's spread claim is wrong in method
+     - Spread of the per-seed model gain, and the model bench prints its
+       ratio to the column's 30 samples (cg_sigma_to_column) from a
+       generated reference.
+     - model bench at tt; tests/test_model.py, tests/test_column_spread.py

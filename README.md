@@ -123,7 +123,10 @@ follower's gain. The rails run across the pixel on Metal3 between the rows of
 pads, and the column lines run down on Metal2. The script also draws the
 fill that the kit's density rules need, tied to vss and kept out of the
 pads' shadows and away from int's vias, so the extracted netlist that every
-bench simulates holds it.
+bench simulates holds it. A NoMetFiller box over every pixel keeps a chip's
+metal fillers out as well. Activ and GatPoly nofill, which Magic reads as
+obstructions, go only into a second copy for the chip team,
+build/gds/pixel_tile_integration.gds.
 
 Every bench that takes a pixel of the tile takes the interior pixel (1,1),
 which has eight drawn neighbours. In the column bench, column 1 of the tile
@@ -202,12 +205,12 @@ from bit 0).
 |---|---|---|
 | column | benches/column.spice | the whole column with the sequencer, six frames (high gain dark, 6 ke-, 2 ke-; low gain dark, 200 ke-, 60 ke-) at 100 kHz into 20 pF: pattern_error_pct, cg_hg_uv_e, offset_uv, power_mw, and the level the reset leaves on int (reset_pedestal_mv above vrst, detector_bias_v) |
 | ramp | benches/ramp.spice | the low-gain chain in track mode at 0.9 V detector bias up to 600 ke-: full_well_ke, nonlinearity_pct; C_0 and C_G from a high-gain charge step (c0_ff, cg_ff) |
-| noise | benches/noise.spice | .noise of the sampling and read configurations, CDS-weighted, plus sampled kT/C: read_noise_e (an estimate) and each share |
+| noise | benches/noise.spice | .noise of the sampling and read configurations, CDS-weighted, plus sampled kT/C: read_noise_e (an estimate) and each share, with the CDS and read intervals taken from an Icarus run of rtl/sequencer.sv (cds_interval_us, read_interval_us) |
 | loop | benches/loop.spice | the buffer in unity gain into 50 ohm and 20 pF: phase_margin_deg, ugf_mhz, settle_us |
 | sequencer | benches/sequencer.spice | one row through d_cosim, kit buffers and level shifters: the time of every edge, the gap between pre and colr or cols, and the gap from the reset's release to the nearest other edge (reset_release_gap_ns) |
-| tile_node | benches/tile_node.spice | the extracted tile alone (signoff/tile.toml), with the bench detector on every pixel: c0_ff, cg_ff and follower_gain of pixel (1,1) from a charge step |
-| crosstalk | benches/crosstalk.spice | the extracted tile alone (signoff/tile.toml), with the bench detector on every pixel: a 10 ke- step on pixel (1,1) read on its four nearest neighbours, each with its own row selected, as a percentage of the step (neighbour_max_pct and each neighbour) |
-| model | benches/model_bench.py, decks in benches/model/ | block runs of the extracted tile (node capacitance and follower transfer), of the column through its first reset sample (reset level, timing from an Icarus run of rtl/sequencer.sv) and of the CDS stage, precharge and buffer (hold share, buffer gain), the node run again at 30 mismatch seeds and the reset run at eight, the model on them, and a dark and a 6 ke- frame through the whole column: cg_error_pct, range_ratio_dev_pct, cg_sigma_model_pct and the model's figures |
+| tile_node | benches/tile_node.spice | the extracted tile alone (signoff/tile.toml), with the bench detector on every pixel and rows 0, 2 and 3 in reset: c0_ff and cg_ff of pixel (1,1) from a charge step, the largest of the corner and the four extremes of supply and temperature, and follower_gain at the corner |
+| crosstalk | benches/crosstalk.spice | the extracted tile alone (signoff/tile.toml), with the bench detector on every pixel: a 10 ke- step on pixel (1,1) read on its four nearest neighbours, each with its own row selected, as a percentage of the step, at the corner and the four extremes of supply and temperature (neighbour_max_pct, the largest magnitude, and each neighbour of that run) |
+| model | benches/model_bench.py, decks in benches/model/ | block runs of the extracted tile (node capacitance and follower transfer), of the column through its first reset sample (reset level, timing from an Icarus run of rtl/sequencer.sv) and of the CDS stage, precharge and buffer (hold share, buffer gain), the node run again at 30 mismatch seeds and the reset run at eight, the model on them, and a dark and a 6 ke- frame through the whole column: cg_error_pct, range_ratio_dev_pct, cg_sigma_model_pct (the spread of the per-seed gain with the holds and reset level), at tt cg_sigma_to_column against model/column_spread.json, and the model's figures |
 | logic | benches/logic.py, tests/rtl/ | the Verilator testbench of the sequencer against a table of the row, and the Icarus reset test: failures, reset_unknowns |
 | flow | flow/run.py, flow/ | the sequencer through the stock OpenROAD flow (ihp-sg13g2), routed and timed at the slow and fast library corners with a 5% derate: route_violations, setup_slack_ns, hold_slack_ns |
 
@@ -260,6 +263,7 @@ with numpy, scipy, pytest and matplotlib, and make.
 | `make flow` | the sequencer through the stock flow alone, under build/flow |
 | `make model` | the model's table, photon transfer and linearity (doc/generated/model.rst, doc/photon_transfer.png, doc/linearity.png) from the model bench's parameters of the last whole run |
 | `make datasheet` | `make model`, then the datasheet's tables and plots (doc/generated/, doc/noise_shares.png, doc/row_timing.png, doc/column_frames.png, doc/pixel_tile.png) from the last whole runs |
+| `make column-spread-reference` | runs the column bench's 30 mismatch samples at tt on the committed design and writes model/column_spread.json, the column's gain sigma that the model bench compares its own with (about 12 minutes on 8 cores, `JOBS=N` for fewer) |
 | `make model-reference` | reruns the model bench at typical and writes model/typical.json, the range ratio that the stretch row holds the other corners to |
 | `make test` | what CI runs: builds the sequencer and the tile, runs pytest, then `signoff run` on every configuration in signoff/ |
 | `signoff sim signoff/readout.toml BENCH --corner tt_3v3_27c` | one bench at one corner while designing |
