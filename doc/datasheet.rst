@@ -344,13 +344,14 @@ All figures of the model at each corner:
 
 .. include:: generated/model.rst
 
-The model's gain sigma adds, to the holds' MIM figure, the spread of the
-node's own capacitance and the follower gain over 30 mismatch seeds of the
-node run and the spread of the reset level over eight seeds of the reset
-run. It gives 0.049% at tt where the column bench measures 0.044% over 30
-samples (hg_gain_sigma above). Most of it is the node's own capacitance,
-which the devices' width and length mismatch sets (doc/design_notes.rst,
-Model).
+The model's gain sigma is the spread of the model's gain over 30 mismatch
+seeds of the node run, each seed with its own node capacitance and follower
+transfer, with the spread of the reset level over eight seeds of the reset
+run and the holds' MIM figure added in quadrature. It gives 0.053% at tt
+where the column bench measures 0.044% over 30 samples (hg_gain_sigma
+above), a ratio of 1.22 (cg_sigma_to_column, model bench at tt). Most of it
+is the node's own capacitance, which the devices' width and length mismatch
+sets (doc/design_notes.rst, Model).
 Before the reset released on an edge of its own, the column's spread was
 0.42%, and nearly all of it followed the level that the reset left on int
 (correlation 0.996 over the 30 samples).

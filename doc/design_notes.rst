@@ -103,8 +103,8 @@ of the 2.08 fF between them. When the plate came within Magic's 8 um halo of a p
 pixels (1,0) and (0,1) read 1.517% and 1.520% of crosstalk (crosstalk bench,
 tt, intermediate layout). The plate now keeps about 7.5 um from the pads on
 its left and right and reaches 1.0 um above and 0.5 um below its own pad.
-C_0 is 14.88 to 14.95 fF and crosstalk 1.46 to 1.47% (tile configuration,
-three corners). A plate that reached 2 um past both edges gave 14.85 fF but
+C_0 was then 14.88 to 14.95 fF and crosstalk 1.46 to 1.47% (tile
+configuration, three corners at their own supply and temperature). A plate that reached 2 um past both edges gave 14.85 fF but
 1.503% at ss, because crosstalk goes as the pad coupling over C_0 and the two
 pull against each other. The planted fault guard_floating leaves the plate's
 vias out, and C_0 reads 15.37 to 15.44 fF.
@@ -140,8 +140,9 @@ The low-gain plate's route beside the lg_n jog coupled 0.92 fF, which fell to
 **C_0 margin.** The pads' coupling to each other (0.86 fF), their fringe
 into the band between two pads of a row (0.3 to 0.45 fF) and the follower
 gate's poly endcaps (about 0.25 fF) are fixed by the pitch and the pad. The
-devices alone give a C_G of 2.58 fF (schematic tile, tt). C_0 reads 14.95 fF
-at ff against its 15 fF limit, so a larger follower gate needs the gain that
+devices alone give a C_G of 2.58 fF (schematic tile, tt). C_0 reads 14.99 fF
+at its worst condition against its 15 fF limit (see "C_0 at its worst
+conditions" below), so a larger follower gate needs the gain that
 an isolated well would give it.
 
 **Two tile builds at once.** The kit's PCell library writes each
@@ -419,7 +420,7 @@ plot, so a change of the row reaches both. With the reset released alone it
 gives 2.665 V at tt, 2.656 V at ss and 2.673 V at ff (model bench, extracted
 tile before the pads and fill). The column bench starts from a supply ramp
 and the model's harness from an operating point, and the column's pedestal
-reads about 6 mV lower, which moves the model's gain by about 0.1%.
+reads 2.4 to 4.9 mV lower (3.6 mV at tt, model and column benches of one whole run), which moves the model's gain by 0.03 to 0.07%.
 
 **Gain spread.** The model once counted only the holds (0.002%), against the
 column's 0.42%. The cause was the reset race above, which the model's block
@@ -444,9 +445,23 @@ Seeds 1 to 30 gave 0.0067 fF, and the tile_node bench's C_0 spreads by
 0.0065 fF over its own 30 samples (``signoff sim signoff/tile.toml tile_node
 --samples 30``), so the eight seeds had simply drawn wide. The node run takes
 about a second, so it now runs at 30 seeds, and the reset run, whose term is
-small, stays at eight. The model gives 0.049% at tt, 0.058% at ss and 0.048%
-at ff (model bench, extracted tile), 1.12 times the column's 0.044% at tt.
-The model bench takes 2 min 40 s at tt and 5 min 13 s at ss.
+small, stays at eight. The model bench takes 2 min 40 s at tt and 5 min 13 s
+at ss.
+
+**Follower and node spreads from the same seeds.** The model then added the
+follower's gain and the node's own capacitance in quadrature, as 0.049% at
+tt, though both come from the same draws of the node run. Over its 30 seeds
+at tt they correlate at -0.32, so the sum was wrong in method. The model
+bench now builds a node from each seed's own capacitance and follower
+transfer together and takes the spread of the model's gain over the seeds
+(0.0529% at tt). The holds' MIM figure and the reset level are added in
+quadrature, because the reset run simulates another netlist and its draws
+are its own. This gives 0.0534% at tt, 1.22 times the column's 0.0436% over
+its 30 samples (``make model-reference`` and ``make
+column-spread-reference`` on the committed design). The column's figure is
+kept in model/column_spread.json, which names its command and commit, and
+the model bench prints the ratio at tt as cg_sigma_to_column, since benches
+share no results within a run.
 
 Benches
 -------
@@ -487,6 +502,16 @@ These attempts moved a figure too far:
    the CDS interval wandered by 20 ns and the dark offset moved by 7.8 uV
    (column bench, tt, tile with pads and fill). A clock whose fall takes the
    whole period saved only 2% of the points.
+
+**Noise intervals kept by hand.** The noise bench's post script held the
+CDS interval (24 us) and the interval between the two reads (5 us) as
+constants, so a change of the sequencer's tick counts would not have reached
+the read-noise estimate. It now reads both from the same short Icarus run of
+rtl/sequencer.sv that the model bench uses and prints them as
+cds_interval_us and read_interval_us. The read interval runs from the last
+tick of colr to the last tick of cols, because both selects also close in
+tick 2 to clear the holds. The estimate at ss and 85 C was 12.58 e- before
+and after (noise bench, extracted tile).
 
 The bias start-up keeps its 30 us before the first row, because at ss vbn is
 still 0.14 mV short of its settled level at 25 us. The whole readout

@@ -304,7 +304,8 @@ Rows 39 to 43 come from a review of the arrayable tile and the model.
        together add 1.5 to 2.4 fF where C_0 has 0.79 fF of margin.
      - the tile's C_0 row fails
      - C_0 held at 15 fF; wiring on int cut and a guard on the follower's
-       source under the pad. C_0 14.88 to 14.95 fF.
+       source under the pad. C_0 14.96 to 14.99 fF at its worst
+       conditions (row 41).
      - ``tile_node_capacitance``
    * - 35
      - An 8 um pad cannot hold a 5 um opening with the 2.1 um enclosure, the

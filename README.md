@@ -42,14 +42,16 @@ model bench runs the Python model on block runs of the extracted tile, the
 column and the schematic CDS stage, precharge and buffer, and compares it
 with a short run of the whole column. The logic and flow benches run the
 sequencer's RTL and its routed layout. Both configurations end
-`SIGNOFF PASS`. signoff/pending holds one open item of the project's own,
-the column bench's run time (doc/design_notes.rst, Benches).
+`SIGNOFF PASS`. signoff/pending holds three open items of the project's
+own: the column bench's run time (doc/design_notes.rst, Benches), the tile's
+extraction guard band, and the Activ and GatPoly fill exclusion, which
+signoff's extraction cannot read (doc/design_notes.rst, Pixel tile).
 
 | Row | Limit | Figure | Where (worst) | From | Run |
 |---|---|---|---|---|---|
 | function_typical | pattern error at most 5% | 0.33% | tt_3v3_27c | extracted tile | column bench |
 | function_all_corners | pattern error at most 5% | 0.37% (0.27 to 0.37) | ff_3v6_85c | extracted tile | column bench |
-| hg_conversion_gain | at least 5 uV/e-, extracted | 7.90 uV/e- (7.90 to 7.96) | ss_3v0_m40c | extracted tile | column bench |
+| hg_conversion_gain | at least 5 uV/e-, extracted | 7.90 uV/e- (7.90 to 7.97) | ss_3v0_m40c | extracted tile | column bench |
 | lg_full_well | at least 120 ke- at 3.0 V, extracted | 414 ke- (414 to 489) | ff_3v6_85c at 3.0 V | extracted tile | ramp bench |
 | lg_nonlinearity | at most 2% | 0.67% (0.64 to 0.67) | tt_3v3_27c | extracted tile | ramp bench |
 | hg_read_noise | at most 15 e- rms at 85 C, slow | 12.6 e- rms, an estimate | ss_3v0_m40c at 85 C | extracted tile, .noise plus sampled kT/C | noise bench |
@@ -57,18 +59,18 @@ the column bench's run time (doc/design_notes.rst, Benches).
 | column_offset_sigma | sigma at most 1 mV | 39 uV | tt_3v3_27c, 30 seeds | extracted tile | column bench |
 | supply_power | at most 0.8 mW | 0.194 mW | tt_3v3_27c | extracted tile | column bench |
 | buffer_phase_margin | at least 60 deg | 77.4 deg (77.4 to 95.1) | ff_3v6_85c | schematic | loop bench |
-| model_agreement | at most 3% | 0.30% (0.22 to 0.30) | tt_3v3_27c | model against the extracted tile in the column | model bench |
+| model_agreement | at most 3% | 0.26% (0.19 to 0.26) | tt_3v3_27c | model against the extracted tile in the column | model bench |
 | sequencer_bench, sequencer_reset_unknowns | no failure, no unknown | 0 and 0 | no corner | RTL | logic bench |
 | sequencer_routing | no violation | 0 | no corner | routed layout | flow bench |
 | sequencer_setup_slack, sequencer_hold_slack | no negative slack at slow and fast, 5% derate | 399.01 ns and 0.201 ns | fast library corner for hold | routed layout | flow bench |
 | hg_read_noise_stretch (stretch) | at most 8 e- rms | 12.6 e- rms, missed | ss_3v0_m40c at 85 C | extracted tile | noise bench |
 | range_ratio_stretch (stretch) | within 5% of typical | 6.71%, missed (ratio 3.69 to 4.22 against 3.95 at tt) | ff_3v6_85c | model | model bench |
-| tile_node_capacitance (tile) | C_0 at most 15 fF | 14.95 fF (14.88 to 14.95) | ff_3v6_85c | extracted tile alone | tile_node bench |
-| tile_crosstalk (tile) | at most 1.5% a neighbour | 1.47% (1.46 to 1.47) | ss_3v0_m40c | extracted tile alone | crosstalk bench |
+| tile_node_capacitance (tile) | C_0 at most 15 fF | 14.99 fF (14.96 to 14.99) | ss_3v0_m40c at 85 C and 3.0 V | extracted tile alone | tile_node bench |
+| tile_crosstalk (tile) | at most 1.5% a neighbour, ROIC side | 1.47% (1.47 to 1.47) | ff_3v6_85c at -40 C and 3.6 V | extracted tile alone | crosstalk bench |
 
-Other figures of the same runs: C_0 14.90 to 14.98 fF and C_G 5.11 to
-5.14 fF at 0.9 V detector bias (ramp bench, extracted tile, against budgets
-of 15 and 5.5 fF), low-gain gain 1.85 to 2.12 uV/e- (column bench, extracted
+Other figures of the same runs: C_0 14.88 to 14.97 fF and C_G 5.10 to
+5.13 fF at 0.9 V detector bias (ramp bench, extracted tile, against budgets
+of 15 and 5.5 fF), low-gain gain 1.85 to 2.13 uV/e- (column bench, extracted
 tile), and buffer unity-gain frequency 1.26 to 1.57 MHz with a 1 V step
 settling to 0.1 mV in 1.8 to 2.2 us (loop bench, schematic). The reset
 leaves int 52.3 to 67.2 mV above vrst, so the detector sits at 0.952 to
@@ -86,13 +88,20 @@ into these shares:
 | noise_follower_thermal_e | 4.7 | the follower's thermal noise, sampled on the reset hold |
 | noise_select_e | 3.5 | the read path outside the buffer: the column-select switch, the bus precharge frozen before each read, the buffer's vbp bias line and the 50 ohm package resistor |
 
-The read noise rose from 11.6 e- because the pads, the fill and the bump
-raise C_0 from 14.2 to 14.9 fF and the gain falls with it.
+The read noise rose from 11.6 e- on the first tile to 12.6 e-. The pads,
+the fill and the bump raise C_0 from 14.2 to 14.9 fF, and the gain that falls
+with it accounts for about half of that rise. The follower's 1/f share also
+grew, from 6.3 to 7.1 e-, and the rest of the rise has not been split by a
+run.
 
 The tile alone (`signoff/tile.toml`) is clean in the kit's DRC deck with its
-density rules, matches its schematic in LVS, and has a C_0 of 14.88 to
-14.95 fF (limit 15 fF) and a crosstalk of 1.46 to 1.47% to each nearest
-neighbour (limit 1.5%) on its extracted netlist. Both planted tile faults
+density rules, matches its schematic in LVS, and has a C_0 of 14.96 to
+14.99 fF (limit 15 fF) and a crosstalk of 1.47% to each nearest neighbour
+(limit 1.5%) on its extracted netlist. Both are the worst of each corner and
+the four extremes of supply and temperature, and the crosstalk is the ROIC's
+side only, without the bumps. The margins are 0.011 fF and 0.027 points, and
+signoff/pending keeps the missing extraction guard band open with its
+attempts (doc/design_notes.rst, Pixel tile). All three planted tile faults
 are caught, and so are the three of the readout configuration.
 
 The short benches were also run once at six crossings of supply,
@@ -235,11 +244,13 @@ the kit's mismatch figures, and the gain spread from the holds' MIM figure
 and from mismatch samples of its own block runs. The model bench takes its
 parameters from block runs at each corner, with the switch timing read from
 an Icarus run of rtl/sequencer.sv, and compares its high-gain gain with a
-dark and a 6 ke- frame through the whole column, within 0.30% at every
+dark and a 6 ke- frame through the whole column, within 0.26% at every
 corner. `make model` draws the photon transfer and linearity curves from the
-last run's parameters. The model's gain sigma (0.049% at tt, from 30 seeds
-of the node run and 8 of the reset run) is 1.12 times the column's 0.044%
-over its 30 samples (doc/design_notes.rst, Model).
+last run's parameters. The model's gain sigma is the spread of its gain over
+30 seeds of the node run, with the reset level from 8 seeds of the reset run
+and the holds' MIM figure added. It is 0.053% at tt, 1.22 times the column's
+0.0436% over its 30 samples, which the model bench reads from
+model/column_spread.json (doc/design_notes.rst, Model).
 
 The datasheet for a chip team that integrates the column is doc/datasheet.rst.
 
