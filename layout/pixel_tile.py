@@ -88,8 +88,8 @@ def box(x1, y1, x2, y2):
     return db.DBox(x1, y1, x2, y2).to_itype(layout.dbu)
 
 
-def rect(cell, name, x1, y1, x2, y2, datatype=None):
-    cell.shapes(layer(name, datatype)).insert(db.DBox(x1, y1, x2, y2))
+def rect(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer(name)).insert(db.DBox(x1, y1, x2, y2))
 
 
 def square(cell, name, x, y, size):
