@@ -3,25 +3,25 @@
 
 * Tail
 * 64/2 um as 16 units of the bias PMOS: 16 uA
-xtail tail vbp vdd vdd sg13_hv_pmos w=64u l=2u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+xtail tail vbp vdd vdd sg13_hv_pmos w=128u l=2u ng=32 as=26.72p ad=24.32p ps=157.36u pd=140.16u
 
 * Input pair
 * The n-well is tied to the tail. Without the body effect the input range reaches 1.9 V at 3.0 V.
 * 80/1 um: near weak inversion for gm above 100 uS at 8 uA, with gate area for low 1/f noise
-xin1 o1 inp tail tail sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+xin1 o1 inp tail tail sg13_hv_pmos w=160u l=1u ng=16 as=36.4p ad=30.4p ps=207.2u pd=166.08u
 * as xin1
-xin2 dn inn tail tail sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+xin2 dn inn tail tail sg13_hv_pmos w=160u l=1u ng=16 as=36.4p ad=30.4p ps=207.2u pd=166.08u
 
 * Mirror load
 * 12/2 um: a low gate-source voltage keeps the pair saturated with its gates at 0.6 V
-xmd dn dn sd vss sg13_hv_nmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xmd dn dn sd vss sg13_hv_nmos w=24u l=2u ng=4 as=8.16p ad=4.56p ps=50.72u pd=25.52u
 * as xmd
-xmo o1 dn so vss sg13_hv_nmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xmo o1 dn so vss sg13_hv_nmos w=24u l=2u ng=4 as=8.16p ad=4.56p ps=50.72u pd=25.52u
 * 58 squares, about 15 kohm: degeneration cuts the mirror's share of the input noise
 * and costs only 0.12 V of the pair's headroom at 0.6 V in
-xrd sd vss vss rppd w=0.5u l=29u b=0
+xrd sd vss vss rppd w=0.5u l=14.5u b=0
 * as xrd
-xro so vss vss rppd w=0.5u l=29u b=0
+xro so vss vss rppd w=0.5u l=14.5u b=0
 
 * Second stage
 * 24/1 um: near weak inversion for gm2 at 32 uA
@@ -31,9 +31,9 @@ xsrc out vbp vdd vdd sg13_hv_pmos w=128u l=2u ng=32 as=25.52p ad=24.32p ps=148.8
 
 * Miller compensation
 * 24 squares, about 6 kohm: twice 1/gm2, so the zero sits in the left half-plane and adds phase
-xrz o1 zc vss rppd w=1u l=24u b=0
+xrz o1 zc vss rppd w=1u l=16u b=0
 * 100 um square, 15 pF: GBW about 1.3 MHz at ff, just above its 1.2 MHz floor, because the
 * buffer's noise on both reads scales with its bandwidth. The bottom plate is on the output.
-xcc zc out cap_cmim w=100u l=100u
+xcc zc out cap_cmim w=141.4u l=141.4u
 
 .ends buffer

@@ -3,9 +3,9 @@
 
 * Holds
 * 51.6 um square, 4 pF: low sampled noise, and a share of about 0.89 against the 0.5 pF bus
-xcr hr vss cap_cmim w=51.6u l=51.6u
+xcr hr vss cap_cmim w=73u l=73u
 * as xcr
-xcs hs vss cap_cmim w=51.6u l=51.6u
+xcs hs vss cap_cmim w=73u l=73u
 
 * Reset sample, col to hr
 * 1/0.5 um: small, since the hold settles through the pixel follower anyway
@@ -31,22 +31,22 @@ xpdshs hs shs hs vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68
 * The read switches keep their dummies on the hold side too. What they inject is the same
 * at both reads, so it drops out of the difference.
 * as xnshr
-xncolr hr colr bus vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xncolr hr colr bus vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * as xpshr
-xpcolr hr colr_n bus vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpcolr hr colr_n bus vdd sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * as xndshr
-xndcolr hr colr_n hr vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xndcolr hr colr_n hr vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * as xpdshr
-xpdcolr hr colr hr vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpdcolr hr colr hr vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Signal level onto the bus
 * as xnshr
-xncols hs cols bus vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xncols hs cols bus vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * as xpshr
-xpcols hs cols_n bus vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpcols hs cols_n bus vdd sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * as xndshr
-xndcols hs cols_n hs vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xndcols hs cols_n hs vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * as xpdshr
-xpdcols hs cols hs vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpdcols hs cols hs vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .ends cds
