@@ -40,8 +40,9 @@ Rphot phot_src phot 1k
 * Sequencer inputs, all at vddd through 1 kohm
 * The clock rises at 0.25 us + k * 0.5 us. Start is held from 30 us, so rows
 * run back to back, and drops in the sixth row. The range pin turns to low gain
-* in the third row and is latched at the start of the fourth. The first 30 us
-* let the bias start up: the 20 pF on vbn charges from the 1 uA reference.
+* in the third row and is latched at the start of the fourth. Both reads pins are
+* low, so every row is a plain CDS row (N = 1). The first 30 us let the bias
+* start up: the 20 pF on vbn charges from the 1 uA reference.
 Vclk clk_src 0 pulse(0 {vddd} 250n 5n 5n 245n 500n)
 Rclk clk_src clk_a 1k
 Vreset reset_src 0 pwl(0 0 3u 0 3.005u {vddd})
@@ -50,12 +51,16 @@ Vstart start_src 0 pwl(0 0 30u 0 30.005u {vddd} 238u {vddd} 238.005u 0)
 Rstart start_src start_a 1k
 Vrange range_src 0 pwl(0 0 128u 0 128.005u {vddd})
 Rrange range_src range_a 1k
+Vreads0 reads0_src 0 0
+Rreads0 reads0_src reads0_a 1k
+Vreads1 reads1_src 0 0
+Rreads1 reads1_src reads1_a 1k
 
-Aadc [clk_a reset_a start_a range_a] [clk_d reset_d start_d range_d] bridge_in
+Aadc [clk_a reset_a start_a range_a reads0_a reads1_a] [clk_d reset_d start_d range_d reads0_d reads1_d] bridge_in
 .model bridge_in adc_bridge in_low={vddd/2} in_high={vddd/2}
 
 * bit order as in rtl/sequencer_cosim.sv
-Aseq [clk_d reset_d start_d range_d] [rs_d rst_n_pix_d shr_d shs_d colr_d cols_d pre_d lg_d] sequencer
+Aseq [clk_d reset_d start_d range_d reads0_d reads1_d] [rs_d rst_n_pix_d shr_d shs_d colr_d cols_d pre_d lg_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer_cosim.vvp"]
 
 Adac [rs_d rst_n_pix_d shr_d shs_d colr_d cols_d pre_d lg_d]

@@ -2,6 +2,7 @@
 
 import re
 import subprocess
+import sys
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,6 +14,9 @@ RTL = ROOT / "rtl" / "sequencer.sv"
 TRACE = ROOT / "benches" / "model" / "trace_sequencer.sv"
 ROWS = 3
 OUTPUTS = ("rs", "rst_n_pix", "shr", "shs", "colr", "cols", "pre", "lg")
+
+# Sample switch and read select of each hold
+HOLDS = {"reset": ("shr", "colr"), "signal": ("shs", "cols")}
 
 
 class SequenceError(RuntimeError):
@@ -37,12 +41,22 @@ class RowTiming:
             return bool(self.levels[name][tick - 1])
         return self.idle[name]
 
+    def runs(self, name):
+        """First and last tick of every run in which an output differs from its idle level."""
+        active = np.flatnonzero(self.levels[name] != self.idle[name]) + 1
+        if len(active) == 0:
+            return []
+        breaks = np.flatnonzero(np.diff(active) != 1)
+        firsts = [active[0], *active[breaks + 1]]
+        lasts = [*active[breaks], active[-1]]
+        return [(int(first), int(last)) for first, last in zip(firsts, lasts)]
+
     def active_ticks(self, name):
         """First and last tick of the one run in which an output differs from its idle level."""
-        active = np.flatnonzero(self.levels[name] != self.idle[name])
-        if len(active) == 0 or np.any(np.diff(active) != 1):
+        runs = self.runs(name)
+        if len(runs) != 1:
             raise SequenceError(f"{name} is not active in exactly one run of ticks")
-        return int(active[0]) + 1, int(active[-1]) + 1
+        return runs[0]
 
     def first_tick(self, name):
         return self.active_ticks(name)[0]
@@ -69,9 +83,11 @@ class RowTiming:
     @property
     def read_ticks(self):
         """From the read of the reset level to the read of the signal level."""
-        # colr and cols also close in the clear, so each read is taken at the last
-        # tick of its select's final run.
-        ticks = self.final_tick("cols") - self.final_tick("colr")
+        reset, signal = self._read_runs("reset"), self._read_runs("signal")
+        if len(reset) != 1 or len(signal) != 1:
+            raise SequenceError(f"{len(reset)} reads of the reset hold and {len(signal)} of the "
+                                "signal hold, where one of each has a single read interval")
+        ticks = signal[0][1] - reset[0][1]
         if ticks <= 0:
             raise SequenceError(f"the signal level is read {ticks} ticks after the reset level")
         return ticks
@@ -84,14 +100,76 @@ class RowTiming:
     def row_s(self):
         return self.row_ticks * self.tick_s
 
+    # Fowler-N rows sample and read each hold N times. A hold opens at the end of the
+    # last tick of each run of its sample switch, and a read is taken at the end of the
+    # last tick of each run of its select. The runs of colr and cols in the clear are
+    # not reads.
 
-def run_trace(low_gain=False, rows=ROWS):
-    """Text that the trace testbench prints."""
+    def hold_open_ticks(self, hold):
+        """Last tick of each sample of a hold ("reset" or "signal"), in order."""
+        samples, _ = self._paired_runs(hold)
+        return tuple(last for _, last in samples)
+
+    def read_end_ticks(self, hold):
+        """Last tick of each read of a hold, in order."""
+        _, reads = self._paired_runs(hold)
+        return tuple(last for _, last in reads)
+
+    def hold_opens_s(self, hold):
+        """Instants at which each sample of a hold ends, from the start of the row."""
+        return tuple(tick * self.tick_s for tick in self.hold_open_ticks(hold))
+
+    def reads_s(self, hold):
+        """Instants at which each read of a hold is taken, from the start of the row."""
+        return tuple(tick * self.tick_s for tick in self.read_end_ticks(hold))
+
+    @property
+    def samples(self):
+        """N, the number of samples and of reads of each hold."""
+        counts = {hold: len(self.hold_open_ticks(hold)) for hold in HOLDS}
+        if len(set(counts.values())) != 1:
+            raise SequenceError(f"samples of each hold differ: {counts}")
+        return counts["reset"]
+
+    def _read_runs(self, hold):
+        select = HOLDS[hold][1]
+        pre = self.levels["pre"] != self.idle["pre"]
+        reads = []
+        for first, last in self.runs(select):
+            cleared = pre[first - 1:last]
+            if cleared.all():
+                continue
+            if cleared.any():
+                raise SequenceError(f"{select} in ticks {first} to {last} meets pre")
+            reads.append((first, last))
+        return reads
+
+    def _paired_runs(self, hold):
+        """Runs of a hold's sample switch and of its reads, which must alternate."""
+        if hold not in HOLDS:
+            raise SequenceError(f"no hold named {hold}")
+        sample, select = HOLDS[hold]
+        samples, reads = self.runs(sample), self._read_runs(hold)
+        if not samples or len(samples) != len(reads):
+            raise SequenceError(f"{len(samples)} runs of {sample} against {len(reads)} reads by {select}")
+
+        # Each read falls after its sample opens and before the next sample closes
+        closes = [first for first, _ in samples[1:]] + [self.row_ticks + 1]
+        for index, ((_, opens), (first, last), next_close) in enumerate(zip(samples, reads, closes)):
+            if not opens < first <= last < next_close:
+                raise SequenceError(f"read {index + 1} by {select} in ticks {first} to {last} is not "
+                                    f"between sample {index + 1} and the next one by {sample}")
+        return samples, reads
+
+
+def run_trace(low_gain=False, rows=ROWS, reads=0):
+    """Text that the trace testbench prints, for rows of N = 1 << reads."""
     with tempfile.TemporaryDirectory(prefix="sequence_") as folder:
         image = Path(folder) / "trace.vvp"
         commands = [
             ["iverilog", "-g2012", "-Wall", "-s", "trace_sequencer", f"-Ptrace_sequencer.ROWS={rows}",
-             f"-Ptrace_sequencer.LOW_GAIN={int(low_gain)}", "-o", str(image), str(RTL), str(TRACE)],
+             f"-Ptrace_sequencer.LOW_GAIN={int(low_gain)}", f"-Ptrace_sequencer.READS={int(reads)}",
+             "-o", str(image), str(RTL), str(TRACE)],
             ["vvp", "-n", str(image)],
         ]
         for command in commands:
@@ -139,15 +217,21 @@ def parse_trace(text, rows=ROWS):
                      idle={name: bool(idle[index]) for index, name in enumerate(OUTPUTS)})
 
 
-def row_timing(low_gain=False):
-    """Per-tick levels of every sequencer output in one row, in the given range."""
-    return parse_trace(run_trace(low_gain))
+def row_timing(low_gain=False, reads=0):
+    """Per-tick levels of every sequencer output in one row, in the given range and mode."""
+    if reads not in (0, 1, 2, 3):
+        raise SequenceError(f"reads is {reads}, where 0 to 3 select N = 1, 2, 4 or 8")
+    return parse_trace(run_trace(low_gain, reads=reads))
 
 
 if __name__ == "__main__":
-    timing = row_timing()
-    print(f"row of {timing.row_ticks} ticks ({1e6 * timing.row_s:g} us), "
-          f"CDS interval {timing.cds_ticks} ticks ({1e6 * timing.cds_interval_s:g} us), "
-          f"reads {timing.read_ticks} ticks apart ({1e6 * timing.read_interval_s:g} us)")
+    timing = row_timing(reads=int(sys.argv[1]) if len(sys.argv) > 1 else 0)
+    print(f"row of {timing.row_ticks} ticks ({1e6 * timing.row_s:g} us), N = {timing.samples}")
+    if timing.samples == 1:
+        print(f"CDS interval {timing.cds_ticks} ticks ({1e6 * timing.cds_interval_s:g} us), "
+              f"reads {timing.read_ticks} ticks apart ({1e6 * timing.read_interval_s:g} us)")
+    for hold in HOLDS:
+        print(f"{hold} hold opens at (us):", " ".join(f"{1e6 * t:g}" for t in timing.hold_opens_s(hold)))
+        print(f"{hold} hold read at (us):", " ".join(f"{1e6 * t:g}" for t in timing.reads_s(hold)))
     for name in OUTPUTS:
         print(f"{name:10s}", "".join("#" if level else "." for level in timing.levels[name]))

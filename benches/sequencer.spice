@@ -6,7 +6,8 @@ Vvddd vddd 0 {vddd}
 * Bench inputs
 * The clock rises at 0.25 us + k * 0.5 us. Start rises half a tick before the edge at
 * 2.25 us and falls a tick later, so exactly one row runs. Range drops during
-* integration to show that lg keeps its latched value.
+* integration to show that lg keeps its latched value. Both reads pins are low, so
+* the row is a plain CDS row (N = 1).
 Vclk clk_src 0 pulse(0 {vddd} 250n 5n 5n 245n 500n)
 Rclk clk_src clk_a 1k
 Vrst rst_src 0 pwl(0 0 1u 0 1.005u {vddd})
@@ -15,14 +16,18 @@ Vstart start_src 0 pwl(0 0 2u 0 2.005u {vddd} 3u {vddd} 3.005u 0)
 Rstart start_src start_a 1k
 Vrange range_src 0 pwl(0 0 1.5u 0 1.505u {vddd} 10u {vddd} 10.005u 0)
 Rrange range_src range_a 1k
+Vreads0 reads0_src 0 0
+Rreads0 reads0_src reads0_a 1k
+Vreads1 reads1_src 0 0
+Rreads1 reads1_src reads1_a 1k
 
 * Threshold at mid-supply, with no band in between, because an unknown state on the
 * clock would give Icarus two rising edges per cycle
-Aadc [clk_a rst_a start_a range_a] [clk_d rst_d start_d range_d] bridge_in
+Aadc [clk_a rst_a start_a range_a reads0_a reads1_a] [clk_d rst_d start_d range_d reads0_d reads1_d] bridge_in
 .model bridge_in adc_bridge in_low={vddd/2} in_high={vddd/2}
 
 * Sequencer, bit order as in rtl/sequencer_cosim.sv
-Aseq [clk_d rst_d start_d range_d] [rs_d rst_n_pix_d shr_d shs_d colr_d cols_d pre_d lg_d] sequencer
+Aseq [clk_d rst_d start_d range_d reads0_d reads1_d] [rs_d rst_n_pix_d shr_d shs_d colr_d cols_d pre_d lg_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer_cosim.vvp"]
 
 Adac [rs_d rst_n_pix_d shr_d shs_d colr_d cols_d pre_d lg_d]

@@ -1,42 +1,47 @@
 `timescale 1ns / 1ps
 
-// Row sequencer for the readout column. Each row is a fixed run of 0.5 us ticks
-// counted from 1: pixel reset, reset sample, integration, signal sample, then the
-// buffer reads the reset hold and the signal hold in turn. Both holds are cleared in
-// tick 2, and the pixel reset releases one tick later on an edge that no other output
-// shares. A row begins on a clock edge that sees start high, and rows follow back to
-// back while start stays high.
-// The range pin is latched into lg when a row begins, and every output comes
-// straight from a flop to keep glitches off the level shifters.
+// Row sequencer for the readout column, in rows of 0.5 us ticks counted from 1. A row
+// resets the pixel, samples it onto the reset hold, integrates, samples it onto the signal
+// hold, and the buffer reads each hold after its sample. In Fowler-N mode (N = 1 << reads)
+// each hold is sampled and read N times and the converter averages each group of reads,
+// while N = 1 is the plain CDS row. A row begins on a clock edge that sees start high and
+// latches range and reads, rows follow back to back while start stays high, and every
+// output comes straight from a flop to keep glitches off the level shifters.
 module sequencer #(
     parameter int INTEGRATE_TICKS = 40
 ) (
-    input  logic clk,
-    input  logic rst_n,
-    input  logic start,
-    input  logic range,
-    output logic rs,
-    output logic rst_n_pix,
-    output logic shr,
-    output logic shs,
-    output logic colr,
-    output logic cols,
-    output logic pre,
-    output logic lg
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       range,
+    input  logic [1:0] reads,
+    output logic       rs,
+    output logic       rst_n_pix,
+    output logic       shr,
+    output logic       shs,
+    output logic       colr,
+    output logic       cols,
+    output logic       pre,
+    output logic       lg
 );
 
     // The two hold openings set the CDS interval, and the last read sets the row
     // time. With 40 integration ticks they are 48 and 78 ticks, 24 us and 39 us at 2 MHz.
+    // Each further Fowler sample adds a group of 18 ticks before the integration and
+    // another after the signal sample, so a row of N = 8 takes 330 ticks.
     localparam int RESET_HOLD_OPENS  = 10;
     localparam int CDS_TICKS         = INTEGRATE_TICKS + 8;
     localparam int SIGNAL_HOLD_OPENS = RESET_HOLD_OPENS + CDS_TICKS;
     localparam int ROW_TICKS         = SIGNAL_HOLD_OPENS + 2 * (1 + 1 + 8);
-    localparam int COUNT_BITS        = $clog2(ROW_TICKS + 1);
+    localparam int GROUP_TICKS       = 8 + 1 + 1 + 8;
+    localparam int MAX_ROW_TICKS     = ROW_TICKS + 2 * 7 * GROUP_TICKS;
+    localparam int COUNT_BITS        = $clog2(MAX_ROW_TICKS + 1);
 
     typedef logic [COUNT_BITS-1:0] tick_t;
+    typedef logic [4:0]            slot_t;
 
-    // Last tick of each step. The reset sample begins after the clear and overlaps
-    // the last reset tick.
+    // Last tick of each step in a row of N = 1. The reset sample begins after the
+    // clear and overlaps the last reset tick.
     localparam tick_t CLEAR         = 2;
     localparam tick_t RESET_END     = 3;
     localparam tick_t SHR_END       = tick_t'(RESET_HOLD_OPENS);
@@ -48,22 +53,82 @@ module sequencer #(
     localparam tick_t COLS_END      = PRE_SIGNAL + 1 + 8;
     localparam tick_t ROW_END       = tick_t'(ROW_TICKS);
 
+    // Slots of a Fowler group, counted from 1. A reset group reads the hold and then
+    // samples the pixel onto it again. A signal group samples and then reads.
+    localparam slot_t GROUP_END       = slot_t'(GROUP_TICKS);
+    localparam slot_t RESET_PRE       = 1;
+    localparam slot_t RESET_READ_END  = 10;
+    localparam slot_t SIGNAL_SHS_END  = 8;
+    localparam slot_t SIGNAL_PRE      = 9;
+
+    // Ticks that the N - 1 groups on each side add to a row
+    function automatic tick_t group_ticks(logic [1:0] mode);
+        return tick_t'(GROUP_TICKS * ((1 << mode) - 1));
+    endfunction
+
     // Tick 0 means idle
-    tick_t tick;
-    tick_t tick_next;
-    logic  row_begins;
+    tick_t      tick;
+    tick_t      tick_next;
+    slot_t      slot;
+    slot_t      slot_next;
+    logic [1:0] row_reads;
+    logic [1:0] reads_next;
+    tick_t      row_end;
+    tick_t      extra;
+    tick_t      middle;
+    tick_t      select_end;
+    logic       row_begins;
+    logic       in_reset_groups;
+    logic       in_middle;
+    logic       in_signal_groups;
+    logic       reset_group_pre;
+    logic       reset_group_read;
+    logic       reset_group_sample;
+    logic       signal_group_sample;
+    logic       signal_group_pre;
+    logic       signal_group_read;
 
     always_comb begin
-        row_begins = start && (tick == 0 || tick == ROW_END);
+        row_end    = ROW_END + 2 * group_ticks(row_reads);
+        row_begins = start && (tick == 0 || tick == row_end);
         if (row_begins)
             tick_next = 1;
-        else if (tick == 0 || tick == ROW_END)
+        else if (tick == 0 || tick == row_end)
             tick_next = 0;
         else
             tick_next = tick + 1'b1;
+
+        // Shape of the row that tick_next belongs to. The steps from the integration to
+        // the read of the signal hold are those of N = 1, moved on by the reset groups.
+        reads_next       = row_begins ? reads : row_reads;
+        extra            = group_ticks(reads_next);
+        middle           = tick_next - extra;
+        in_reset_groups  = tick_next > SHR_END && tick_next <= SHR_END + extra;
+        in_middle        = tick_next > SHR_END + extra && tick_next <= COLS_END + extra;
+        in_signal_groups = tick_next > COLS_END + extra && tick_next <= COLS_END + 2 * extra;
+
+        if (!(in_reset_groups || in_signal_groups))
+            slot_next = 0;
+        else if (slot == GROUP_END)
+            slot_next = 1;
+        else
+            slot_next = slot + 1'b1;
+
+        reset_group_pre     = in_reset_groups && slot_next == RESET_PRE;
+        reset_group_read    = in_reset_groups && slot_next > RESET_PRE + 1 && slot_next <= RESET_READ_END;
+        reset_group_sample  = in_reset_groups && slot_next > RESET_READ_END;
+        signal_group_sample = in_signal_groups && slot_next <= SIGNAL_SHS_END;
+        signal_group_pre    = in_signal_groups && slot_next == SIGNAL_PRE;
+        signal_group_read   = in_signal_groups && slot_next > SIGNAL_PRE + 1;
+
+        // rs falls after the precharge that follows the last signal sample
+        if (extra == 0)
+            select_end = PRE_RESET;
+        else
+            select_end = COLS_END + 2 * extra - tick_t'(1 + 8);
     end
 
-    // Both holds are cleared to vpre in tick 2, so every sample starts from the same
+    // Both holds are cleared to vpre in tick 2, so every first sample starts from the same
     // hold level. Closing a sample switch drags the column line, and the follower's gate
     // capacitance carries part of that kick onto the floating integration node, so a hold
     // that kept the previous row's level would give each frame an offset of its own.
@@ -75,12 +140,20 @@ module sequencer #(
     // shared that edge, the level left on int would depend on which level shifter
     // switched first.
     //
-    // Row select is held one tick past the signal sample, through the first precharge
-    // tick. The signal hold must open while the pixel still drives the column, because
-    // once rs falls the column load pulls the column towards vss within nanoseconds.
+    // Row select is held one tick past the last signal sample, through the precharge tick
+    // after it. A hold must open while the pixel still drives the column, because once rs
+    // falls the column load pulls the column towards vss within nanoseconds.
+    //
+    // Fowler samples after the first are not cleared first. A read shares the 4 pF hold
+    // with the 0.5 pF bus at vpre, so the read leaves the hold about 11% of the way to vpre
+    // and the next sample must settle it again. That sample closes on the edge that ends
+    // the read, which is harmless because the read was taken in the tick before and the
+    // bus then sits at the hold's own level.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             tick      <= '0;
+            slot      <= '0;
+            row_reads <= '0;
             rs        <= 1'b0;
             rst_n_pix <= 1'b1;
             shr       <= 1'b0;
@@ -91,13 +164,19 @@ module sequencer #(
             lg        <= 1'b0;
         end else begin
             tick      <= tick_next;
-            rs        <= tick_next >= 1 && tick_next <= PRE_RESET;
+            slot      <= slot_next;
+            row_reads <= reads_next;
+            rs        <= tick_next >= 1 && tick_next <= select_end;
             rst_n_pix <= !(tick_next >= 1 && tick_next <= RESET_END);
-            shr       <= tick_next > CLEAR && tick_next <= SHR_END;
-            shs       <= tick_next > INTEGRATE_END && tick_next <= SHS_END;
-            colr      <= tick_next == CLEAR || (tick_next > PRE_RESET + 1 && tick_next <= COLR_END);
-            cols      <= tick_next == CLEAR || (tick_next > PRE_SIGNAL + 1 && tick_next <= COLS_END);
-            pre       <= tick_next == CLEAR || tick_next == PRE_RESET || tick_next == PRE_SIGNAL;
+            shr       <= (tick_next > CLEAR && tick_next <= SHR_END) || reset_group_sample;
+            shs       <= signal_group_sample
+                         || (in_middle && middle > INTEGRATE_END && middle <= SHS_END);
+            colr      <= tick_next == CLEAR || reset_group_read
+                         || (in_middle && middle > PRE_RESET + 1 && middle <= COLR_END);
+            cols      <= tick_next == CLEAR || signal_group_read
+                         || (in_middle && middle > PRE_SIGNAL + 1 && middle <= COLS_END);
+            pre       <= tick_next == CLEAR || reset_group_pre || signal_group_pre
+                         || (in_middle && (middle == PRE_RESET || middle == PRE_SIGNAL));
             if (row_begins)
                 lg <= range;
             else if (tick_next == 0)

@@ -6,21 +6,21 @@
 // left (most significant end first). Both vectors are declared ascending, so list
 // position k is vector bit k.
 //
-// | Bit | inputs | outputs   |
-// |-----|--------|-----------|
-// | 0   | clk    | rs        |
-// | 1   | rst_n  | rst_n_pix |
-// | 2   | start  | shr       |
-// | 3   | range  | shs       |
-// | 4   |        | colr      |
-// | 5   |        | cols      |
-// | 6   |        | pre       |
-// | 7   |        | lg        |
+// | Bit | inputs   | outputs   |
+// |-----|----------|-----------|
+// | 0   | clk      | rs        |
+// | 1   | rst_n    | rst_n_pix |
+// | 2   | start    | shr       |
+// | 3   | range    | shs       |
+// | 4   | reads[0] | colr      |
+// | 5   | reads[1] | cols      |
+// | 6   |          | pre       |
+// | 7   |          | lg        |
 /* verilator lint_off ASCRANGE */
 module sequencer_cosim #(
     parameter int INTEGRATE_TICKS = 40
 ) (
-    input  wire [0:3] inputs,
+    input  wire [0:5] inputs,
     output wire [0:7] outputs
 );
 
@@ -31,6 +31,7 @@ module sequencer_cosim #(
         .rst_n    (inputs[1]),
         .start    (inputs[2]),
         .range    (inputs[3]),
+        .reads    ({inputs[5], inputs[4]}),
         .rs       (outputs[0]),
         .rst_n_pix(outputs[1]),
         .shr      (outputs[2]),

@@ -42,14 +42,16 @@ def test_missing_or_garbled_figure_fails(text):
         figure(text, "failures")
 
 
-def test_late_signal_sample_fails_the_logic_bench(tmp_path):
+@pytest.mark.parametrize("fault", ["signal_sample_late", "fowler_wrong_hold"])
+def test_planted_sequencer_fault_fails_the_logic_bench(tmp_path, fault):
     root = Path(__file__).resolve().parent.parent
     copy = tmp_path / "project"
+    patch_name = f"tests/faults/{fault}.patch"
     for name in ("rtl/sequencer.sv", "tests/rtl/tb_sequencer.sv", "tests/rtl/tb_sequencer_reset.sv",
-                 "benches/logic.py", "tests/faults/signal_sample_late.patch"):
+                 "benches/logic.py", patch_name):
         (copy / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(root / name, copy / name)
-    with open(copy / "tests/faults/signal_sample_late.patch") as patch:
+    with open(copy / patch_name) as patch:
         applied = subprocess.run(["patch", "-p1"], stdin=patch, cwd=copy, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
 

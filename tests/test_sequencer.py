@@ -1,3 +1,4 @@
+import re
 import subprocess
 from pathlib import Path
 
@@ -62,6 +63,94 @@ def test_low_gain_row_latches_range():
     assert low.row_ticks == 78
 
 
+# Fowler-N rows
+
+
+@pytest.fixture(scope="module")
+def fowler():
+    return {reads: row_timing(reads=reads) for reads in range(4)}
+
+
+@pytest.mark.parametrize("reads", range(4))
+def test_fowler_row_length_and_samples(fowler, reads):
+    samples = 1 << reads
+    timing = fowler[reads]
+    assert timing.samples == samples
+    assert timing.row_ticks == 78 + 36 * (samples - 1)
+    assert len(timing.reads_s("reset")) == len(timing.reads_s("signal")) == samples
+
+
+def test_plain_row_instants(fowler):
+    timing = fowler[0]
+    assert timing.hold_opens_s("reset") == pytest.approx((5.0e-6,))
+    assert timing.hold_opens_s("signal") == pytest.approx((29.0e-6,))
+    assert timing.reads_s("reset") == pytest.approx((34.0e-6,))
+    assert timing.reads_s("signal") == pytest.approx((39.0e-6,))
+    assert timing.hold_opens_s("signal")[0] - timing.hold_opens_s("reset")[0] == pytest.approx(
+        timing.cds_interval_s)
+    assert timing.reads_s("signal")[0] - timing.reads_s("reset")[0] == pytest.approx(timing.read_interval_s)
+
+
+def test_fowler_4_instants(fowler):
+    timing = fowler[2]
+    assert timing.hold_open_ticks("reset") == (10, 28, 46, 64)
+    assert timing.hold_opens_s("reset") == pytest.approx((5e-6, 14e-6, 23e-6, 32e-6))
+    assert np.diff(timing.hold_opens_s("reset")) == pytest.approx([9e-6] * 3)
+
+    # The reads of both holds after the first signal sample put 14 us between the
+    # first two signal samples, and 9 us between the others.
+    assert timing.hold_opens_s("signal") == pytest.approx((56e-6, 70e-6, 79e-6, 88e-6))
+    assert np.diff(timing.hold_opens_s("signal")) == pytest.approx([14e-6, 9e-6, 9e-6])
+    assert timing.reads_s("reset") == pytest.approx((10e-6, 19e-6, 28e-6, 61e-6))
+    assert timing.reads_s("signal") == pytest.approx((66e-6, 75e-6, 84e-6, 93e-6))
+
+
+@pytest.mark.parametrize("reads", [1, 2, 3])
+def test_single_run_figures_fail_on_fowler_rows(fowler, reads):
+    timing = fowler[reads]
+    for figure in ("cds_ticks", "cds_interval_s", "read_ticks", "read_interval_s"):
+        with pytest.raises(SequenceError):
+            getattr(timing, figure)
+    for name in ("shr", "shs"):
+        with pytest.raises(SequenceError):
+            timing.active_ticks(name)
+        with pytest.raises(SequenceError):
+            timing.last_tick(name)
+
+
+@pytest.mark.parametrize("reads", range(4))
+def test_fowler_row_hazards(fowler, reads):
+    timing = fowler[reads]
+    rs = timing.levels["rs"]
+    sampling = timing.levels["shr"] | timing.levels["shs"]
+    assert rs[sampling].all()
+    assert not (timing.levels["shr"] & timing.levels["colr"]).any()
+    assert not (timing.levels["shs"] & timing.levels["cols"]).any()
+
+    # rs falls one tick after the last signal sample, and the reset releases alone
+    last_select = int(np.flatnonzero(rs)[-1]) + 1
+    assert last_select == timing.hold_open_ticks("signal")[-1] + 1
+    ticks = range(0, timing.row_ticks + 2)
+    table = np.array([[timing.level(name, tick) for name in sequence.OUTPUTS] for tick in ticks])
+    changed = table[1:] != table[:-1]
+    reset = sequence.OUTPUTS.index("rst_n_pix")
+    releases = [edge for edge in range(len(changed)) if changed[edge, reset] and table[edge + 1, reset]]
+    assert releases == [3]
+    assert np.count_nonzero(changed[3]) == 1
+
+
+def test_low_gain_fowler_row():
+    low = row_timing(low_gain=True, reads=3)
+    assert low.levels["lg"].all()
+    assert low.row_ticks == 330
+
+
+@pytest.mark.parametrize("reads", [-1, 4, 1.5])
+def test_unknown_mode_fails(reads):
+    with pytest.raises(SequenceError):
+        row_timing(reads=reads)
+
+
 def trace(rows):
     lines = ["tick_ns 500", "outputs " + " ".join(sequence.OUTPUTS)]
     lines += [f"tick {index} {bits}" for index, bits in enumerate(rows)]
@@ -97,12 +186,40 @@ def test_garbled_trace_fails(text):
         parse_trace(text, rows=2)
 
 
-def test_failed_icarus_run_fails(monkeypatch, tmp_path):
+@pytest.mark.parametrize("reads", [0, 2])
+def test_failed_icarus_run_fails(monkeypatch, tmp_path, reads):
     broken = tmp_path / "sequencer.sv"
     broken.write_text("module sequencer(;\n")
     monkeypatch.setattr(sequence, "RTL", broken)
     with pytest.raises(SequenceError):
-        row_timing()
+        row_timing(reads=reads)
+
+
+@pytest.fixture(scope="module")
+def fowler_trace():
+    return sequence.run_trace(reads=1)
+
+
+def test_fowler_trace_is_read(fowler_trace):
+    assert parse_trace(fowler_trace).row_ticks == 114
+
+
+@pytest.mark.parametrize(
+    "garble",
+    [
+        lambda text: text.replace("\nend\n", "\n"),
+        lambda text: text.replace("tick 150 ", "tick 150 0"),
+        lambda text: re.sub(r"^tick 150 .*\n", "", text, flags=re.M),
+        lambda text: re.sub(r"^(tick 150 )1", r"\g<1>0", text, flags=re.M),
+        lambda text: text[: len(text) // 2],
+        lambda text: "",
+    ],
+)
+def test_garbled_fowler_trace_fails(fowler_trace, garble):
+    text = garble(fowler_trace)
+    assert text != fowler_trace
+    with pytest.raises(SequenceError):
+        parse_trace(text)
 
 
 def row_of(ticks, runs):
@@ -136,3 +253,52 @@ def test_intervals_of_other_tick_counts():
 def test_missing_or_reversed_reads_fail(runs):
     with pytest.raises(SequenceError):
         row_of(50, runs).read_interval_s
+
+
+# Fowler-N rows of 0.25 us ticks, N = 2
+FOWLER_ROW = [("rs", 1, 69), ("rst_n_pix", 1, 3), ("pre", 2, 2), ("colr", 2, 2), ("cols", 2, 2),
+              ("shr", 3, 9), ("pre", 10, 10), ("colr", 12, 15), ("shr", 16, 20), ("shs", 41, 46),
+              ("pre", 47, 47), ("colr", 49, 52), ("pre", 53, 53), ("cols", 55, 58), ("shs", 59, 68),
+              ("pre", 69, 69), ("cols", 71, 74)]
+
+
+def test_fowler_instants_of_other_tick_counts():
+    timing = row_of(74, FOWLER_ROW)
+    assert timing.samples == 2
+    assert timing.hold_open_ticks("reset") == (9, 20)
+    assert timing.hold_open_ticks("signal") == (46, 68)
+    assert timing.read_end_ticks("reset") == (15, 52)
+    assert timing.read_end_ticks("signal") == (58, 74)
+    assert timing.hold_opens_s("signal") == pytest.approx((11.5e-6, 17e-6))
+    assert timing.reads_s("reset") == pytest.approx((3.75e-6, 13e-6))
+
+
+def replaced(row, old, *new):
+    return [run for run in row if run != old] + list(new)
+
+
+@pytest.mark.parametrize(
+    "runs",
+    [
+        # a read of the reset hold missing, or one too many
+        replaced(FOWLER_ROW, ("colr", 12, 15)),
+        [*FOWLER_ROW, ("colr", 60, 62)],
+        # the first reset read before or inside its sample, and after the next sample
+        replaced(FOWLER_ROW, ("shr", 3, 9), ("shr", 3, 13)),
+        replaced(FOWLER_ROW, ("colr", 12, 15), ("colr", 21, 24)),
+        # a read that meets pre
+        replaced(FOWLER_ROW, ("pre", 10, 10), ("pre", 12, 12)),
+        # N = 2 on one hold and N = 1 on the other
+        [run for run in FOWLER_ROW if run not in (("shs", 59, 68), ("cols", 71, 74))],
+    ],
+)
+def test_misordered_fowler_rows_fail(runs):
+    timing = row_of(74, runs)
+    with pytest.raises(SequenceError):
+        timing.samples
+
+
+@pytest.mark.parametrize("hold", ["shr", "", "Reset"])
+def test_unknown_hold_fails(hold):
+    with pytest.raises(SequenceError):
+        row_of(74, FOWLER_ROW).hold_opens_s(hold)

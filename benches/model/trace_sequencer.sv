@@ -5,14 +5,17 @@ module trace_sequencer;
 
     parameter int ROWS = 3;
     parameter bit LOW_GAIN = 1'b0;
+    parameter int READS = 0;
 
+    // Rows of up to 330 ticks (N = 8), with idle ticks before and after
     localparam real HALF_PERIOD = 250.0;
-    localparam int  TICKS = 400;
+    localparam int  TICKS = 40 + ROWS * 330;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic start = 1'b0;
     logic range = 1'b0;
+    logic [1:0] reads = 2'b00;
     wire  rs, rst_n_pix, shr, shs, colr, cols, pre, lg;
 
     sequencer dut (
@@ -20,6 +23,7 @@ module trace_sequencer;
         .rst_n    (rst_n),
         .start    (start),
         .range    (range),
+        .reads    (reads),
         .rs       (rs),
         .rst_n_pix(rst_n_pix),
         .shr      (shr),
@@ -42,6 +46,7 @@ module trace_sequencer;
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
         range = LOW_GAIN;
+        reads = 2'(READS);
 
         // two idle ticks first
         for (int tick = 0; tick < TICKS; tick++) begin

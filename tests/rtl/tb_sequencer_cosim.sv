@@ -7,10 +7,10 @@ module tb_sequencer_cosim;
     localparam int  ROW_TICKS   = 78;
 
     // Wrapper bits, spelled out here rather than taken from the RTL
-    localparam int CLK = 0, RST_N = 1, START = 2, RANGE = 3;
+    localparam int CLK = 0, RST_N = 1, START = 2, RANGE = 3, READS_0 = 4, READS_1 = 5;
     localparam int RS = 0, RST_N_PIX = 1, SHR = 2, SHS = 3, COLR = 4, COLS = 5, PRE = 6, LG = 7;
 
-    logic [0:3] inputs;
+    logic [0:5] inputs;
     wire  [0:7] outputs;
     int         errors = 0;
 
@@ -68,7 +68,22 @@ module tb_sequencer_cosim;
         end
     endtask
 
-    int colr_rise, cols_rise, shr_rise, shs_rise, tick_count;
+    // Last tick of a row that is not idle, lg aside, with start dropped after tick 1
+    task automatic row_length(output int ticks);
+        logic [0:7] busy;
+        ticks = 0;
+        for (int k = 1; k <= 400; k++) begin
+            wait_tick_end();
+            if (k == 1)
+                set_input_later(START, 1'b0);
+            busy = outputs;
+            busy[LG] = 1'b0;
+            if (busy !== IDLE)
+                ticks = k;
+        end
+    endtask
+
+    int colr_rise, cols_rise, shr_rise, shs_rise, tick_count, ticks;
 
     initial begin
         // reset with every input known
@@ -123,6 +138,26 @@ module tb_sequencer_cosim;
             $display("FAIL: rising ticks shr %0d shs %0d colr %0d cols %0d", shr_rise, shs_rise,
                      colr_rise, cols_rise);
         end
+
+        // each reads bit on its own, N = 2 then N = 4
+        @(negedge inputs[CLK]);
+        inputs[READS_0] = 1'b1;
+        inputs[START] = 1'b1;
+        row_length(ticks);
+        if (ticks != 114) begin
+            errors++;
+            $display("FAIL: a row with reads bit 0 set lasts %0d ticks, expected 114", ticks);
+        end
+        @(negedge inputs[CLK]);
+        inputs[READS_0] = 1'b0;
+        inputs[READS_1] = 1'b1;
+        inputs[START] = 1'b1;
+        row_length(ticks);
+        if (ticks != 186) begin
+            errors++;
+            $display("FAIL: a row with reads bit 1 set lasts %0d ticks, expected 186", ticks);
+        end
+        inputs[READS_1] = 1'b0;
 
         // asynchronous reset in the middle of a row
         @(negedge inputs[CLK]);

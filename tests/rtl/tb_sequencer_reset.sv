@@ -5,16 +5,17 @@ module tb_sequencer_reset;
 
     localparam real HALF_PERIOD   = 250.0;
     localparam int  RESET_TICKS   = 4;
-    localparam int  CHECKED_TICKS = 200;
+    localparam int  CHECKED_TICKS = 700;
     localparam int  SHOWN         = 20;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
 
-    // One copy sees known inputs throughout. The other has start and range left
+    // One copy sees known inputs throughout. The other has start, range and reads left
     // unknown until reset is released.
     logic known_start = 1'b1, known_range = 1'b1;
     logic unknown_start = 1'bx, unknown_range = 1'bx;
+    logic [1:0] known_reads = 2'b00, unknown_reads = 2'bxx;
     wire [7:0] known_outputs, unknown_outputs;
 
     sequencer known (
@@ -22,6 +23,7 @@ module tb_sequencer_reset;
         .rst_n    (rst_n),
         .start    (known_start),
         .range    (known_range),
+        .reads    (known_reads),
         .rs       (known_outputs[0]),
         .rst_n_pix(known_outputs[1]),
         .shr      (known_outputs[2]),
@@ -37,6 +39,7 @@ module tb_sequencer_reset;
         .rst_n    (rst_n),
         .start    (unknown_start),
         .range    (unknown_range),
+        .reads    (unknown_reads),
         .rs       (unknown_outputs[0]),
         .rst_n_pix(unknown_outputs[1]),
         .shr      (unknown_outputs[2]),
@@ -101,7 +104,10 @@ module tb_sequencer_reset;
 
         fork
             check_ticks("in reset", RESET_TICKS);
-            repeat (RESET_TICKS) @(negedge clk) known_range = !known_range;
+            repeat (RESET_TICKS) @(negedge clk) begin
+                known_range = !known_range;
+                known_reads = known_reads + 1'b1;
+            end
         join
 
         // Release on a falling edge, when the unknown copy's inputs become known
@@ -109,6 +115,7 @@ module tb_sequencer_reset;
         rst_n = 1'b1;
         unknown_start = 1'b1;
         unknown_range = 1'b0;
+        unknown_reads = 2'b11;
         #1;
         check("at release");
 
@@ -117,6 +124,8 @@ module tb_sequencer_reset;
             repeat (CHECKED_TICKS) @(negedge clk) begin
                 known_range = !known_range;
                 unknown_range = !unknown_range;
+                known_reads = known_reads + 1'b1;
+                unknown_reads = unknown_reads - 1'b1;
             end
         join
 
