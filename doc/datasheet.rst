@@ -102,6 +102,9 @@ The sequencer (``rtl/sequencer.sv``, module ``sequencer``, parameter
    * - range
      - input
      - 1 for low gain, latched into lg when a row starts
+   * - reads[1:0]
+     - input
+     - Fowler-N sampling, N = 1 << reads samples and reads of each hold, latched when a row starts; 0 gives the plain CDS row
    * - rs, rst_n_pix, shr, shs, colr, cols, pre, lg
      - output
      - one flop each, to the column's inputs of the same names
@@ -360,12 +363,12 @@ Logic
 -----
 
 The sequencer's own testbench (Verilator) checks every output at every tick
-against a table of the row, with the range latched at a row's start,
-back-to-back rows, start dropped and reset asserted in mid-row, and the tick
-with pre, colr and cols all off before each select, then 100,000 random
-ticks from a fixed seed. An Icarus test fails on any unknown output after
+against a table of the row for each N, with the range and N latched at a
+row's start, back-to-back rows of different N, start dropped and reset
+asserted in mid-row, and the tick with pre, colr and cols all off before
+each select, then 100,000 random ticks from a fixed seed. An Icarus test fails on any unknown output after
 reset. The stock OpenROAD flow (ihp-sg13g2 platform) synthesises the
-sequencer into 98 cells (15 flops), places and routes it in a 145 um square,
+sequencer into 325 cells (24 flops), places and routes it in a 145 um square,
 and times it at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library
 corners with a 5% derate. Their figures are the sequencer rows of the table
 above.

@@ -374,6 +374,29 @@ both set in rtl/sequencer.sv.
 first few nanoseconds of a run, which pulses the pixel reset. Benches measure
 from just before the first row.
 
+**Fowler-N sampling.** The reads pins take N = 1 << reads samples of each
+hold in a row, and the converter averages the N reads of each hold. We kept
+the row of N = 1 as it was and added 18-tick groups on both sides of the
+integration. A reset group reads the reset hold and then samples the pixel
+onto it again, and a signal group samples and then reads the signal hold.
+The signal groups follow the first signal sample and the reads of both
+holds, so the first two signal samples are 14 us apart and every other pair
+of samples 9 us. With N = 4 the reset hold opens at 5, 14, 23 and 32 us and
+the signal hold at 56, 70, 79 and 88 us, and the reads are taken at 10, 19,
+28 and 61 us and at 66, 75, 84 and 93 us. benches/sequence.py reads these
+instants from the RTL for the noise bench.
+
+The holds are cleared only in tick 2. A read shares the 4 pF hold with the
+0.5 pF bus at vpre, so it leaves the hold about 11% of the way to vpre, and
+the next sample settles it from there through the pixel follower in 8
+ticks. Each further sample closes on the edge that ends the read before it
+on the same hold. The read has been taken by then and the bus sits at the
+hold's level, so the race between the two switches changes the kick on the
+column only by the bus's share. Unlike the first reset sample, these
+samples close while int floats. The mode has run only in the logic bench
+and the flow. No transistor bench runs N > 1, so the kick these samples
+leave on int has not been simulated.
+
 Corners
 -------
 

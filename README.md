@@ -165,7 +165,7 @@ tile's other three columns get their own loads. The schematic pixels of rows
 | Bias | spice/bias.spice | iref vbn vbc vbp vdd vss |
 | Level shifter | spice/level_shifter.spice | in out out_n vddd vdd vss |
 | Column | spice/column.spice | out det vrst vpre iref vdd vddd vss, then rs_in rst_in shr_in shs_in colr_in cols_in pre_in lg_in at 1.2 V |
-| Sequencer | rtl/sequencer.sv | clk rst_n start range; rs rst_n_pix shr shs colr cols pre lg |
+| Sequencer | rtl/sequencer.sv | clk rst_n start range reads[1:0]; rs rst_n_pix shr shs colr cols pre lg |
 
 The column holds 16 pixels with row 1 active and the other rows deselected
 and held in reset, the load, the CDS stage, the precharge, the buffer, the
@@ -203,10 +203,21 @@ edge that closes pre, which does no harm because that hold is not read again
 before the next clear. The clear in tick 2 makes each sample start from the
 same hold level (see doc/design_notes.rst).
 
+The two reads pins choose Fowler-N sampling, with N = 1 << reads (1, 2, 4
+or 8) samples and reads of each hold in a row, and are latched with range
+when a row starts. After the first reset sample, each further one comes
+after a read of the reset hold. After the first signal sample and the reads
+of both holds, each further signal sample is followed by a read of the
+signal hold. The converter averages the N reads of each hold, and CDS is the
+difference of the two means. A row takes 78 + 36 (N - 1) ticks (165 us at
+N = 8), and with both pins low it is the row above, tick for tick. Every
+bench of the column runs with both pins low. doc/design_notes.rst gives the
+instants of a Fowler row.
+
 Under ngspice the sequencer runs in Icarus through d_cosim, wrapped in
-`rtl/sequencer_cosim.sv` with one input vector (clk, rst_n, start, range from
-bit 0) and one output vector (rs, rst_n_pix, shr, shs, colr, cols, pre, lg
-from bit 0).
+`rtl/sequencer_cosim.sv` with one input vector (clk, rst_n, start, range,
+reads[0], reads[1] from bit 0) and one output vector (rs, rst_n_pix, shr,
+shs, colr, cols, pre, lg from bit 0).
 
 ## Benches
 
@@ -220,7 +231,7 @@ from bit 0).
 | tile_node | benches/tile_node.spice | the extracted tile alone (signoff/tile.toml), with the bench detector on every pixel and rows 0, 2 and 3 in reset: c0_ff and cg_ff of pixel (1,1) from a charge step, the largest of the corner and the four extremes of supply and temperature, and follower_gain at the corner |
 | crosstalk | benches/crosstalk.spice | the extracted tile alone (signoff/tile.toml), with the bench detector on every pixel: a 10 ke- step on pixel (1,1) read on its four nearest neighbours, each with its own row selected, as a percentage of the step, at the corner and the four extremes of supply and temperature (neighbour_max_pct, the largest magnitude, and each neighbour of that run) |
 | model | benches/model_bench.py, decks in benches/model/ | block runs of the extracted tile (node capacitance and follower transfer), of the column through its first reset sample (reset level, timing from an Icarus run of rtl/sequencer.sv) and of the CDS stage, precharge and buffer (hold share, buffer gain), the node run again at 30 mismatch seeds and the reset run at eight, the model on them, and a dark and a 6 ke- frame through the whole column: cg_error_pct, range_ratio_dev_pct, cg_sigma_model_pct (the spread of the per-seed gain with the holds and reset level), at tt cg_sigma_to_column against model/column_spread.json, and the model's figures |
-| logic | benches/logic.py, tests/rtl/ | the Verilator testbench of the sequencer against a table of the row, and the Icarus reset test: failures, reset_unknowns |
+| logic | benches/logic.py, tests/rtl/ | the Verilator testbench of the sequencer against a table of the row for each N, and the Icarus reset test: failures, reset_unknowns |
 | flow | flow/run.py, flow/ | the sequencer through the stock OpenROAD flow (ihp-sg13g2), routed and timed at the slow and fast library corners with a 5% derate: route_violations, setup_slack_ns, hold_slack_ns |
 
 The bench detector (benches/detector.spice) is a photocurrent source and a
