@@ -42,7 +42,7 @@ Rphot phot_src phot 1k
 * run back to back, and drops in the sixth row. The range pin turns to low gain
 * in the third row and is latched at the start of the fourth. Both reads pins are
 * low, so every row is a plain CDS row (N = 1). The first 30 us let the bias
-* start up: the 20 pF on vbn charges from the 1 uA reference.
+* start up: the 6.5 pF on vbn charges from the 1 uA reference.
 Vclk clk_src 0 pulse(0 {vddd} 250n 5n 5n 245n 500n)
 Rclk clk_src clk_a 1k
 Vreset reset_src 0 pwl(0 0 3u 0 3.005u {vddd})

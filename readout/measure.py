@@ -46,17 +46,23 @@ def crossings(time, values, level, falling):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def pulse_ends(time, values, level, min_width):
-    """End times of the high pulses of a control line that last at least
-    `min_width` seconds; shorter ones are passed over."""
+def pulses(time, values, level, min_width):
+    """Start and end times of the high pulses of a control line that last at
+    least `min_width` seconds; shorter ones are passed over."""
     rises = crossings(time, values, level, falling=False)
     falls = crossings(time, values, level, falling=True)
-    ends = []
+    found = []
     for fall in falls:
         before = rises[rises < fall]
         if len(before) and fall - before[-1] >= min_width:
-            ends.append(fall)
-    return np.array(ends)
+            found.append((before[-1], fall))
+    return np.array(found).reshape(-1, 2)
+
+
+def pulse_ends(time, values, level, min_width):
+    """End times of the high pulses of a control line that last at least
+    `min_width` seconds; shorter ones are passed over."""
+    return pulses(time, values, level, min_width)[:, 1]
 
 
 def read_levels(time, out, colr, cols, level, before, min_width=2e-6):
@@ -78,6 +84,17 @@ def read_levels(time, out, colr, cols, level, before, min_width=2e-6):
     resets = np.array([sample(time, out, end - before) for end in reset_ends])
     signals = np.array([sample(time, out, end - before) for end in signal_ends])
     return resets, signals
+
+
+def select_levels(time, out, select, level, before, start, stop, min_width=2e-6):
+    """Output levels of the reads of one hold between `start` and `stop`,
+    taken `before` seconds ahead of the end of each column-select pulse that
+    begins in that span, for a row whose hold is read several times (Fowler-N)."""
+    bounds = pulses(time, select, level, min_width)
+    ends = bounds[(bounds[:, 0] >= start) & (bounds[:, 0] < stop), 1]
+    if len(ends) == 0:
+        raise MeasurementError(f"no read between {start:.4g} s and {stop:.4g} s")
+    return np.array([sample(time, out, end - before) for end in ends])
 
 
 def cds(reset_v, signal_v):

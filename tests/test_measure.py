@@ -53,6 +53,39 @@ def test_short_clear_pulses_are_not_reads():
         measure.read_levels(time, out, colr, cols, 1.65, 50e-9, min_width=0.1e-6)
 
 
+def fowler_select(levels, width=4e-6, spacing=9e-6, first=10e-6):
+    """Select pulses of one hold read several times, a short clear pulse at
+    1 us, and an output that steps to each read's level as its pulse begins."""
+    time = np.linspace(0, first + spacing * len(levels) + 5e-6, 20001)
+    select = np.where((time > 1e-6) & (time < 1.3e-6), 3.3, 0.0)
+    out = np.full_like(time, 0.5)
+    for number, level in enumerate(levels):
+        start = first + number * spacing
+        inside = (time > start) & (time < start + width)
+        select[inside] = 3.3
+        out[time > start] = level
+    return time, out, select
+
+
+def test_every_read_of_a_fowler_row():
+    time, out, select = fowler_select([1.31, 1.29, 1.27, 1.25])
+    levels = measure.select_levels(time, out, select, 1.65, 50e-9, 0.0, time[-1])
+    assert levels == pytest.approx([1.31, 1.29, 1.27, 1.25])
+
+
+def test_reads_are_kept_by_where_they_begin():
+    time, out, select = fowler_select([1.31, 1.29, 1.27, 1.25])
+    # the second pulse begins at 19 us and ends at 23 us
+    assert measure.select_levels(time, out, select, 1.65, 50e-9, 0.0, 20e-6) == pytest.approx([1.31, 1.29])
+    assert measure.select_levels(time, out, select, 1.65, 50e-9, 20e-6, time[-1]) == pytest.approx([1.27, 1.25])
+
+
+def test_a_span_without_a_read_fails():
+    time, out, select = fowler_select([1.31])
+    with pytest.raises(MeasurementError):
+        measure.select_levels(time, out, select, 1.65, 50e-9, 0.0, 5e-6)
+
+
 def test_truncated_waveform_fails():
     time, out, colr, cols = two_reads(1.30, 1.25)
     keep = time < 15 * TICK
