@@ -2,7 +2,8 @@
 .subckt cds col shr shr_n shs shs_n colr colr_n cols cols_n bus vdd vss
 
 * Holds
-* 51.6 um square, 4 pF: low sampled noise, and a share of about 0.89 against the 0.5 pF bus
+* 73 um square, 8 pF: halves the sampled thermal noise of the follower, the load and the
+* switches against 4 pF, and shares about 0.93 of the level with the 0.5 pF bus
 xcr hr vss cap_cmim w=73u l=73u
 * as xcr
 xcs hs vss cap_cmim w=73u l=73u
@@ -30,23 +31,24 @@ xpdshs hs shs hs vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68
 * Reset level onto the bus
 * The read switches keep their dummies on the hold side too. What they inject is the same
 * at both reads, so it drops out of the difference.
-* as xnshr
+* 2/0.5 um, twice the sample switch: the lower on-resistance spreads its noise beyond the
+* buffer's bandwidth
 xncolr hr colr bus vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* as xpshr
+* 4/0.5 um, twice xncolr for hole mobility
 xpcolr hr colr_n bus vdd sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* as xndshr
+* half of xncolr, in antiphase
 xndcolr hr colr_n hr vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* as xpdshr
+* half of xpcolr
 xpdcolr hr colr hr vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Signal level onto the bus
-* as xnshr
+* as xncolr
 xncols hs cols bus vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* as xpshr
+* as xpcolr
 xpcols hs cols_n bus vdd sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* as xndshr
+* as xndcolr
 xndcols hs cols_n hs vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* as xpdshr
+* as xpdcolr
 xpdcols hs cols hs vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .ends cds
