@@ -228,6 +228,66 @@ def cds_noise_rms(freq_hz, psd_v2_per_hz, interval_s):
     return float(np.sqrt(np.trapezoid(psd * cds_weight(freq, interval_s), freq)))
 
 
+def fowler_weights(reset_s, signal_s):
+    """Instants and weights of a Fowler CDS: the mean of the signal samples less
+    the mean of the reset samples, N of each."""
+    groups = []
+    for name, values in (("reset", reset_s), ("signal", signal_s)):
+        values = np.atleast_1d(np.asarray(values, dtype=float))
+        if values.ndim != 1 or len(values) == 0 or np.any(~np.isfinite(values)):
+            raise MeasurementError(f"the {name} instants must be a list of finite times")
+        if np.any(np.diff(values) <= 0):
+            raise MeasurementError(f"the {name} instants are not strictly increasing")
+        groups.append(values)
+    reset, signal = groups
+    if len(reset) != len(signal):
+        raise MeasurementError(f"{len(reset)} reset and {len(signal)} signal instants")
+    if np.intersect1d(reset, signal).size:
+        raise MeasurementError("an instant is in both groups")
+    count = len(reset)
+    return np.concatenate([reset, signal]), np.concatenate([np.full(count, -1.0 / count), np.full(count, 1.0 / count)])
+
+
+def sampling_sum(freq_hz, instants_s, weights):
+    """Sum over the samples of weight times exp(j 2 pi f t): the complex transfer
+    of a stationary input to the weighted sum of its samples."""
+    freq = np.asarray(freq_hz, dtype=float)
+    instants = np.asarray(instants_s, dtype=float)
+    weights = np.asarray(weights, dtype=float)
+    if instants.ndim != 1 or instants.shape != weights.shape or len(instants) == 0:
+        raise MeasurementError("instants and weights must be lists of one length")
+    if np.any(~np.isfinite(instants)) or np.any(~np.isfinite(weights)) or np.any(~np.isfinite(freq)):
+        raise MeasurementError("instants, weights and frequencies must be finite")
+    total = np.zeros(freq.shape, dtype=complex)
+    for instant, weight in zip(instants, weights):
+        total += weight * np.exp(2j * np.pi * freq * instant)
+    return total
+
+
+def sampled_weight(freq_hz, instants_s, weights):
+    """Power transfer of a stationary noise sampled at the instants and summed
+    with the weights."""
+    return np.abs(sampling_sum(freq_hz, instants_s, weights)) ** 2
+
+
+def fowler_weight(freq_hz, reset_s, signal_s):
+    """Power transfer of a Fowler CDS. With one sample in each group it is the
+    CDS weight of their interval."""
+    return sampled_weight(freq_hz, *fowler_weights(reset_s, signal_s))
+
+
+def fowler_noise_rms(freq_hz, psd_v2_per_hz, reset_s, signal_s):
+    """RMS of a noise spectrum after Fowler weighting, integrated over the
+    frequencies given."""
+    freq = _increasing(freq_hz, "frequency")
+    psd = np.asarray(psd_v2_per_hz, dtype=float)
+    if len(psd) != len(freq) or np.any(~np.isfinite(psd)) or np.any(psd < 0):
+        raise MeasurementError("the spectrum must be finite, not negative, and match its frequencies")
+    if freq[0] <= 0:
+        raise MeasurementError("frequencies must be positive")
+    return float(np.sqrt(np.trapezoid(psd * fowler_weight(freq, reset_s, signal_s), freq)))
+
+
 def ktc_rms_v(cap_f, temp_c):
     """RMS of the thermal noise sampled on a capacitor."""
     if cap_f <= 0:

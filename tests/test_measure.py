@@ -222,6 +222,69 @@ def test_bad_spectrum_fails():
         measure.cds_noise_rms(freq[::-1], np.full_like(freq, 1e-14), 24e-6)
 
 
+def test_fowler_weight_of_one_pair_is_the_cds_weight():
+    freq = np.geomspace(10, 1e8, 5001)
+    for interval in (24e-6, 5e-6):
+        weight = measure.fowler_weight(freq, [3e-6], [3e-6 + interval])
+        assert weight == pytest.approx(measure.cds_weight(freq, interval), abs=1e-9)
+
+
+def test_fowler_weight_of_four_samples_at_a_quarter_turn():
+    # Phases 1, j, -1 and -j sum to -(1 + j)/2 + (-1 - j)/2 = -(1 + j), of power 2.
+    step = 9e-6
+    freq = 1 / (4 * step)
+    assert measure.fowler_weight(freq, [0, step], [2 * step, 3 * step]) == pytest.approx(2.0)
+    # With the signal group's sign flipped the sum would be 0.
+    assert measure.sampled_weight(freq, [0, step, 2 * step, 3 * step], [-0.5, -0.5, -0.5, -0.5]) == pytest.approx(0, abs=1e-12)
+
+
+def test_fowler_weight_cancels_slow_noise():
+    # Weights sum to zero, so a drift far slower than the row cancels. A sign
+    # swapped in one group would leave (2 sum |w|)^2 = 4.
+    for count in (1, 4, 8):
+        reset = 5e-6 + 9e-6 * np.arange(count)
+        signal = reset[-1] + 24e-6 + 9e-6 * np.arange(count)
+        assert measure.fowler_weight(1e-3, reset, signal) < 1e-9
+
+
+def band_limited_white(count, spacing):
+    """Fowler rms of white noise of variance 1 V^2 in a band of 2 MHz."""
+    band = 2e6
+    freq = np.linspace(1.0, band, 4_000_001)
+    reset = spacing * np.arange(count)
+    signal = reset[-1] + 24e-6 + spacing * np.arange(count)
+    return measure.fowler_noise_rms(freq, np.full_like(freq, 1 / band), reset, signal)
+
+
+def test_fowler_of_white_noise_falls_as_one_over_n():
+    # The samples are 9 us apart, far longer than the 0.5 us correlation of the band.
+    for count in (1, 2, 4, 8):
+        assert band_limited_white(count, 9e-6) ** 2 == pytest.approx(2 / count, rel=5e-3)
+
+
+def test_fowler_of_one_pair_reproduces_cds_noise_rms():
+    freq = np.linspace(10, 20e6, 400_001)
+    psd = 1e-14 * (1 + 1e4 / freq) / (1 + (freq / 3e6) ** 2)
+    assert measure.fowler_noise_rms(freq, psd, [1e-6], [25e-6]) == pytest.approx(
+        measure.cds_noise_rms(freq, psd, 24e-6), rel=1e-9)
+
+
+def test_garbled_fowler_instants_fail():
+    freq = np.geomspace(10, 1e8, 100)
+    psd = np.full_like(freq, 1e-14)
+    for reset, signal in (([0, 9e-6], [30e-6]),           # mismatched groups
+                          ([0, np.nan], [30e-6, 39e-6]),  # garbled instant
+                          ([9e-6, 0], [30e-6, 39e-6]),    # out of order
+                          ([], []),                        # empty
+                          ([0, 30e-6], [30e-6, 39e-6])):  # one instant in both groups
+        with pytest.raises(MeasurementError):
+            measure.fowler_noise_rms(freq, psd, reset, signal)
+    with pytest.raises(MeasurementError):
+        measure.fowler_noise_rms(freq, psd[:-1], [0], [24e-6])
+    with pytest.raises(MeasurementError):
+        measure.sampled_weight(freq, [0, 1e-6], [1.0])
+
+
 def test_ktc_of_3_pf():
     assert measure.ktc_rms_v(3e-12, 27) == pytest.approx(37.15e-6, rel=2e-3)
     with pytest.raises(MeasurementError):
