@@ -6,13 +6,14 @@ left model_parameters.json at each corner.
 """
 
 import json
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from benches.fowler import fowler_row, row_instants
+from benches.sequence import row_timing
 from model import Chain, Detector, Node
 from model import column, mismatch, noise
 from readout import measure
@@ -28,12 +29,15 @@ RAMP_A = 1e-9
 RAMP_E = 600e3
 
 HOLD_SIDE_UM = mismatch.HOLD_SIDE_UM
-HOLD_F = 1.5e-15 * HOLD_SIDE_UM**2 + 4 * HOLD_SIDE_UM * 40e-18
 PRECHARGE_V = 0.5
 
-# Continuous-time shares of the noise bench that the model takes as they are.
-# Its holds share is sampled kT/C in all but name, so the model computes that itself.
-CONTINUOUS_SHARES = ("noise_follower_thermal_e", "noise_follower_flicker_e", "noise_select_e", "noise_buffer_e")
+# Shares of the noise bench, which the model takes as they are
+SHARES = ("noise_follower_thermal_e", "noise_follower_flicker_e", "noise_holds_e", "noise_select_e", "noise_buffer_e")
+
+# Read noise against samples a group and integration time (last reset sample to
+# first signal sample)
+FOWLER_READS = (1, 2, 4, 8)
+INTEGRATION_S = (24e-6, 100e-6, 1e-3, 10e-3, 100e-3)
 
 
 class SweepError(ValueError):
@@ -81,7 +85,7 @@ def noise_figures(run):
     if len(logs) != 1:
         raise SweepError(f"{run}: {len(logs)} noise bench logs")
     figures = logged_figures(logs[0])
-    missing = [name for name in (*CONTINUOUS_SHARES, "read_noise_e", "chain_gain_uv_e") if name not in figures]
+    missing = [name for name in (*SHARES, "read_noise_e", "chain_gain_uv_e") if name not in figures]
     if missing:
         raise SweepError(f"{logs[0]}: no {', '.join(missing)}")
     return logs[0].parent.name, figures
@@ -89,14 +93,32 @@ def noise_figures(run):
 
 # Model figures
 
-def read_noise(corner, shares, temp_c):
-    """Model read noise at the noise bench's temperature: its continuous shares, and
-    kT/C of both holds and of the bus at both precharges from the model's own gain."""
-    gain = column.small_signal_gain(corner.node, corner.chain, "high")
-    share = corner.chain.share
-    bus_f = HOLD_F * (1 - share) / share
-    ktc = noise.sampled_ktc_e(HOLD_F, bus_f, share, corner.chain.buffer_gain, temp_c, gain)
-    return noise.read_noise_e({name: shares[name] for name in CONTINUOUS_SHARES}, ktc), ktc
+def read_noise_sweep(figures, timing):
+    """Read noise in e- rms at each integration time (rows) and samples a group
+    (columns), with the parts of the node's currents and of the dark current
+    alone at one sample, from the noise bench's shares re-weighted for the
+    instants of each row."""
+    try:
+        parts = noise.parts_from_figures(figures)
+    except noise.NoiseModelError as error:
+        raise SweepError(f"noise bench: {error}") from None
+    if "holds_dark_e" not in figures:
+        raise SweepError("noise bench: no holds_dark_e")
+    plain = sides(row_instants(timing))
+    currents = [noise.Part(part.name, part.side, 0, 0, 0, part.integrating_e) for part in parts]
+    dark = [noise.Part("dark", "hold", 0, 0, 0, figures["holds_dark_e"])]
+    table = []
+    for integration in INTEGRATION_S:
+        totals = [noise.read_noise_at(parts, plain, sides(row_instants(fowler_row(timing, reads, integration))))
+                  for reads in FOWLER_READS]
+        one = sides(row_instants(fowler_row(timing, 1, integration)))
+        table.append((integration, totals, noise.read_noise_at(currents, plain, one),
+                      noise.read_noise_at(dark, plain, one)))
+    return table
+
+
+def sides(instants):
+    return noise.SideInstants(instants.reset_holds, instants.signal_holds, instants.reset_reads, instants.signal_reads)
 
 
 def linearity(corner, range_):
@@ -108,11 +130,10 @@ def linearity(corner, range_):
     return charge, signal, grid, incremental, well, measure.nonlinearity_pct(charge, signal, well)
 
 
-def figures(corner, shares, noise_temp_c):
+def figures(corner):
     node, chain = corner.node, corner.chain
     *_, well, nonlinearity = linearity(corner, "low")
     *_, well_high, _ = linearity(corner, "high")
-    noise_e, ktc_e = read_noise(corner, shares, noise_temp_c)
     hold_sigma = mismatch.mim_sigma(HOLD_SIDE_UM, HOLD_SIDE_UM)
     column_v = float(node.column(node.reset_v))
     return {
@@ -130,8 +151,6 @@ def figures(corner, shares, noise_temp_c):
         "full_well_ke": well / 1e3,
         "hg_full_well_ke": well_high / 1e3,
         "nonlinearity_pct": nonlinearity,
-        "read_noise_e": noise_e,
-        "ktc_e": ktc_e,
         "offset_uv": 1e6 * mismatch.offset_sigma_v(column_v, PRECHARGE_V, chain.share, chain.buffer_gain, hold_sigma),
         "gain_sigma_pct": 100 * corner.parameters["gain_sigma"],
     }
@@ -213,20 +232,29 @@ LABELS = [
     ("full_well_ke", "Low-gain full well, 1 nA ramp", "ke-", 0),
     ("hg_full_well_ke", "High-gain full well, 1 nA ramp", "ke-", 0),
     ("nonlinearity_pct", "Low-gain nonlinearity", "%", 2),
-    ("read_noise_e", "High-gain read noise at the noise bench's 85 C", "e- rms", 2),
-    ("ktc_e", "of which sampled kT/C", "e- rms", 2),
     ("offset_uv", "Column offset sigma from the holds", "uV", 1),
     ("gain_sigma_pct", "High-gain gain sigma (holds, reset level, follower, node)", "%", 3),
 ]
 
 
-def write_table(results, run, noise_run, path):
+def integration_label(seconds):
+    return f"{1e3 * seconds:g} ms" if seconds >= 1e-3 else f"{1e6 * seconds:g} us"
+
+
+def write_table(results, sweep, run, noise_run, path):
     rows = [[label, unit, *(f"{results[name][key]:.{digits}f}" for name in CORNERS)]
             for key, label, unit, digits in LABELS]
     lines = [f".. Generated by `make model` (python3 -m model.sweeps) from {run}. Do not edit.", "",
-             f"Model figures from the parameters that the model bench wrote in {run}, at each corner.",
-             f"The read noise takes the continuous shares of the noise bench ({noise_run}).", ""]
+             f"Model figures from the parameters that the model bench wrote in {run}, at each corner.", ""]
     lines += table(rows, ["Figure", "Unit", *CORNERS])
+    lines += ["", f"High-gain read noise in e- rms against samples a group (N) and integration time, from the "
+              f"noise bench's shares by device ({noise_run}), each split into its white, 1/f and node-current "
+              f"parts and re-weighted for the sampling instants of the row. It is an estimate from .noise plus "
+              f"sampled kT/C. Rows of N > 1 are laid out from the sequencer's one-sample row.", ""]
+    rows = [[integration_label(integration), *(f"{value:.2f}" for value in totals), f"{currents:.2f}", f"{dark:.2f}"]
+            for integration, totals, currents, dark in sweep]
+    lines += table(rows, ["Integration", *(f"N = {reads}" for reads in FOWLER_READS), "Node currents, N = 1",
+                          "of which dark current"])
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -234,16 +262,22 @@ def main(argv):
     run = Path(argv[1]) if len(argv) > 1 else Path("build/signoff/readout")
     corners = find_corners(run)
     noise_run, shares = noise_figures(run)
-    noise_temp = float(re.search(r"temp_(-?[0-9.]+)", noise_run).group(1)) if "temp_" in noise_run else 85.0
-    results = {name: figures(corners[name], shares, noise_temp) for name in CORNERS}
+    read_noise = noise.total_e({name: shares[name] for name in SHARES})
+    sweep = read_noise_sweep(shares, row_timing())
+    results = {name: figures(corners[name]) for name in CORNERS}
     GENERATED.mkdir(parents=True, exist_ok=True)
-    write_table(results, run, noise_run, GENERATED / "model.rst")
+    write_table(results, sweep, run, noise_run, GENERATED / "model.rst")
     typical = results["tt_3v3_27c"]
-    photon_transfer(corners["tt_3v3_27c"], typical["read_noise_e"],
+    photon_transfer(corners["tt_3v3_27c"], read_noise,
                     {"high": typical["hg_full_well_ke"], "low": typical["full_well_ke"]}, DOC / "photon_transfer.png", run)
     linearity_plot({name: corners[name] for name in CORNERS}, DOC / "linearity.png", run)
     for name in CORNERS:
         print(name, ", ".join(f"{key} {value:.4g}" for key, value in results[name].items()))
+    print(f"read noise {read_noise:.4g} e- from the noise bench's shares ({noise_run})")
+    for integration, totals, currents, dark in sweep:
+        print(f"integration {integration_label(integration)}: "
+              + ", ".join(f"N = {reads} {value:.4g} e-" for reads, value in zip(FOWLER_READS, totals))
+              + f", node currents {currents:.4g} e-, dark current {dark:.4g} e-")
 
 
 if __name__ == "__main__":

@@ -6,10 +6,13 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.special import sici
 
+from benches.sequence import OUTPUTS, RowTiming
 from model import Chain, Detector, Node
-from model import column, mismatch, noise
+from model import column, mismatch, noise, sweeps
 from model.detector import ELECTRON
+from readout import measure
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -122,15 +125,82 @@ def test_forward_current_clamps_the_ramp():
     assert step[-1] < 0.01 * step[0]
 
 
-def test_ktc_of_a_known_capacitor():
-    assert noise.ktc_v(1e-12, 27.0) == pytest.approx(math.sqrt(1.380649e-23 * 300.15 / 1e-12))
-    value = noise.sampled_ktc_e(4e-12, 0.5e-12, 1.0, 1.0, 27.0, 1e-6)
-    assert value == pytest.approx(math.sqrt(2) * noise.ktc_v(4e-12, 27.0) / 1e-6)
+# Read noise against the sampling instants
+
+TICK = 0.5e-6
+# one-sample row and Fowler-4 of the sequencer, in ticks: hold openings, then reads
+PLAIN = noise.SideInstants((5e-6,), (29e-6,), (34e-6,), (39e-6,))
+FOWLER4 = noise.SideInstants(*(tuple(TICK * tick for tick in ticks) for ticks in (
+    (10, 28, 46, 64), (112, 140, 158, 176), (20, 38, 56, 122), (132, 150, 168, 186))))
 
 
-def test_read_noise_adds_in_quadrature():
-    assert noise.read_noise_e({"a": 3.0, "b": 4.0}, 0.0) == pytest.approx(5.0)
-    assert noise.read_noise_e({"a": 3.0}, 4.0) == pytest.approx(5.0)
+def part(side="hold", white=0.0, flicker=0.0, density=0.0, integrating=0.0):
+    return noise.Part("test", side, white, flicker, density, integrating)
+
+
+def test_shares_add_in_quadrature():
+    assert noise.total_e({"a": 3.0, "b": 4.0}) == pytest.approx(5.0)
+
+
+def test_white_share_falls_as_one_over_root_n():
+    for side in ("hold", "read"):
+        white = part(side, white=6.0)
+        assert noise.shares_at([white], PLAIN, PLAIN)["test"] == pytest.approx(6.0)
+        assert noise.shares_at([white], PLAIN, FOWLER4)["test"] == pytest.approx(3.0)
+
+
+def test_integrating_share_grows_as_the_root_of_the_interval():
+    assert noise.walk_law((5e-6,), (29e-6,)) == pytest.approx(24e-6)
+    longer = noise.SideInstants((5e-6,), (101e-6,), (34e-6,), (39e-6,))
+    assert noise.shares_at([part(integrating=1.0)], PLAIN, longer)["test"] == pytest.approx(2.0)
+    # Samples at 0, 1 | 3, 4 of a unit walk: steps a, b, c of variance 1, 2 and 1
+    # give (a + 2b + c)/2, of variance 10/4.
+    assert noise.walk_law((0, 1), (3, 4)) == pytest.approx(2.5)
+
+
+def test_flicker_share_grows_with_the_interval():
+    density, band = 5.0, 200e3
+    law = noise.flicker_law((5e-6,), (29e-6,), band)
+    x = 2 * math.pi * band * 24e-6
+    assert law == pytest.approx(2 * (noise.EULER + math.log(x) - sici(x)[1]))
+    flicker = part(flicker=math.sqrt(density * law), density=density)
+    shares = [noise.shares_at([flicker], PLAIN, noise.SideInstants((5e-6,), (5e-6 + interval,), (34e-6,), (39e-6,)))
+              ["test"] for interval in (24e-6, 100e-6, 1e-3, 100e-3)]
+    assert shares[0] == pytest.approx(flicker.flicker_e)
+    assert shares == sorted(shares) and shares[-1] > 1.5 * shares[0]
+
+
+def test_flicker_band_is_found_again():
+    density = 3.0
+    for band in (30e3, 1e6):
+        variance = density * noise.flicker_law((5e-6,), (29e-6,), band)
+        assert noise.fit_band(variance, density, (5e-6,), (29e-6,)) == pytest.approx(band, rel=1e-6)
+    with pytest.raises(noise.NoiseModelError):
+        noise.fit_band(1.0, 0.0, (5e-6,), (29e-6,))
+
+
+def test_flicker_law_against_the_sampled_weight():
+    # 1/f up to a sharp band edge, weighted at the Fowler-4 hold openings
+    band = 300e3
+    freq = np.linspace(1.0, band, 3_000_001)
+    reset, signal = FOWLER4.side("hold")
+    numeric = measure.fowler_noise_rms(freq, 1 / freq, reset, signal) ** 2
+    assert noise.flicker_law(reset, signal, band) == pytest.approx(numeric, rel=2e-3)
+
+
+def test_parts_from_the_bench_figures():
+    figures = {f"{share}_{kind}_e": 1.0 for share in noise.SIDES for kind in noise.KINDS}
+    figures |= {f"{share}_flicker_1hz_e2": 0.5 for share in noise.SIDES}
+    figures["select_precharge_e"] = 1.0
+    parts = {item.name: item for item in noise.parts_from_figures(figures)}
+    assert parts["select"].white_e == pytest.approx(math.sqrt(2))
+    assert parts["buffer"].side == "read" and parts["holds"].side == "hold"
+    del figures["holds_integrating_e"]
+    with pytest.raises(noise.NoiseModelError):
+        noise.parts_from_figures(figures)
+    figures["holds_integrating_e"] = -1.0
+    with pytest.raises(noise.NoiseModelError):
+        noise.parts_from_figures(figures)
 
 
 def test_offset_from_hold_mismatch():
@@ -252,3 +322,25 @@ def test_unexpected_header_fails(tmp_path, monkeypatch, broken):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     with pytest.raises(BenchError):
         mismatch_header(tmp_path, 7)
+
+
+def test_read_noise_sweep_from_the_bench_figures():
+    idle = {name: name == "rst_n_pix" for name in OUTPUTS}
+    levels = {name: np.full(78, idle[name]) for name in OUTPUTS}
+    for name, first, last in [("pre", 2, 2), ("colr", 2, 2), ("cols", 2, 2), ("shr", 3, 10), ("shs", 51, 58),
+                              ("pre", 59, 59), ("colr", 61, 68), ("pre", 69, 69), ("cols", 71, 78)]:
+        levels[name][first - 1:last] = True
+    timing = RowTiming(tick_s=TICK, levels=levels, idle=idle)
+    figures = {f"{share}_{kind}_e": 0.0 for share in noise.SIDES for kind in noise.KINDS}
+    figures |= {f"{share}_flicker_1hz_e2": 0.0 for share in noise.SIDES}
+    figures |= {"select_precharge_e": 0.0, "buffer_white_e": 4.0, "holds_integrating_e": 3.0, "holds_dark_e": 1.0}
+    sweep = {integration: (totals, currents, dark) for integration, totals, currents, dark
+             in sweeps.read_noise_sweep(figures, timing)}
+    totals, currents, dark = sweep[24e-6]
+    assert totals[0] == pytest.approx(5.0) and (currents, dark) == pytest.approx((3.0, 1.0))
+    # at N = 4 the white part halves, and the node's current grows over the longer spacing
+    assert totals[2] > math.hypot(2.0, 3.0)
+    assert sweep[100e-6][2] == pytest.approx(math.sqrt(100 / 24), rel=1e-6)
+    del figures["holds_dark_e"]
+    with pytest.raises(sweeps.SweepError):
+        sweeps.read_noise_sweep(figures, timing)
