@@ -10,11 +10,14 @@ vcommon_source com_source 0 1.7
 rcommon com_source com 100
 ccommon com 0 10p
 vvpre_source vpre_source 0 0.5
-rvpre vpre_source vpre 100
+* vpre_probe and iref_probe carry the supply transfers and are at 0 otherwise
+vvpre_probe vpre_source vpre_drive dc 0 ac 0
+rvpre vpre_drive vpre 100
 cvpre vpre 0 10p
 iref vdd iref 1u
 rref vdd iref 100meg
 cref vdd iref 1p
+iref_probe vdd iref dc 0 ac 0
 xbias iref vbn vbc vbp vdd 0 bias
 
 * Static switch levels
@@ -27,7 +30,13 @@ roff off_source off 1k
 * Floating nodes are held at their DC levels through 1 PH inductors from noiseless
 * sources. The inductors are open at every analysed frequency (the LC corner is
 * below 0.05 Hz), so no reset switch or solver conductance sets the noise there.
-vnode_level node_level 0 2.6
+* The integration nodes of row 1 sit the reset pedestal above vrst, as they do
+* after the reset, so the off reset PMOS leaks and makes its noise. 67.2 mV is the
+* largest pedestal of the column bench (ff). The low-gain plates stay at vrst
+* because they float on their MIM and do not follow the pedestal.
+.param pedestal = 67.2m
+vnode_level node_level 0 {2.6 + pedestal}
+vplate_level plate_level 0 2.6
 vcolumn_level column_level 0 1.43
 
 * Sampling: pixel (1,1) of the drawn tile selected, reset off, high gain, shr closed
@@ -45,22 +54,22 @@ lsample_int10 node_level sample10 1e15
 lsample_int12 node_level sample12 1e15
 lsample_int13 node_level sample13 1e15
 * Every low-gain plate floats behind its open range switch, so each is held too.
-lsample_clg00 node_level xsample_tile.xp00.lg 1e15
-lsample_clg01 node_level xsample_tile.xp01.lg 1e15
-lsample_clg02 node_level xsample_tile.xp02.lg 1e15
-lsample_clg03 node_level xsample_tile.xp03.lg 1e15
-lsample_clg10 node_level xsample_tile.xp10.lg 1e15
-lsample_clg11 node_level xsample_tile.xp11.lg 1e15
-lsample_clg12 node_level xsample_tile.xp12.lg 1e15
-lsample_clg13 node_level xsample_tile.xp13.lg 1e15
-lsample_clg20 node_level xsample_tile.xp20.lg 1e15
-lsample_clg21 node_level xsample_tile.xp21.lg 1e15
-lsample_clg22 node_level xsample_tile.xp22.lg 1e15
-lsample_clg23 node_level xsample_tile.xp23.lg 1e15
-lsample_clg30 node_level xsample_tile.xp30.lg 1e15
-lsample_clg31 node_level xsample_tile.xp31.lg 1e15
-lsample_clg32 node_level xsample_tile.xp32.lg 1e15
-lsample_clg33 node_level xsample_tile.xp33.lg 1e15
+lsample_clg00 plate_level xsample_tile.xp00.lg 1e15
+lsample_clg01 plate_level xsample_tile.xp01.lg 1e15
+lsample_clg02 plate_level xsample_tile.xp02.lg 1e15
+lsample_clg03 plate_level xsample_tile.xp03.lg 1e15
+lsample_clg10 plate_level xsample_tile.xp10.lg 1e15
+lsample_clg11 plate_level xsample_tile.xp11.lg 1e15
+lsample_clg12 plate_level xsample_tile.xp12.lg 1e15
+lsample_clg13 plate_level xsample_tile.xp13.lg 1e15
+lsample_clg20 plate_level xsample_tile.xp20.lg 1e15
+lsample_clg21 plate_level xsample_tile.xp21.lg 1e15
+lsample_clg22 plate_level xsample_tile.xp22.lg 1e15
+lsample_clg23 plate_level xsample_tile.xp23.lg 1e15
+lsample_clg30 plate_level xsample_tile.xp30.lg 1e15
+lsample_clg31 plate_level xsample_tile.xp31.lg 1e15
+lsample_clg32 plate_level xsample_tile.xp32.lg 1e15
+lsample_clg33 plate_level xsample_tile.xp33.lg 1e15
 isample_probe 0 sample_int dc 0 ac 1
 xsample_load sample_col vbn vbc 0 column_load
 xsample_load0 sample_col0 vbn vbc 0 column_load
@@ -145,14 +154,32 @@ write noise_read_100hz.raw
 setplot noise9
 write noise_precharge.raw
 
-* rppd resistance and its noise against 4kTR
+* rppd resistance and its noise against 4kTR, and the level and leakage of int
 op
+let node_pedestal_mv = 1e3*(v(sample_int) - v(vrst))
+let node_leak_fa = 1e15*i(lsample_int)
+echo "node_pedestal_mv = $&node_pedestal_mv"
+echo "node_leak_fa = $&node_leak_fa"
 let rppd_ohm = v(rppd_node)/1u
 echo "rppd_ohm = $&rppd_ohm"
 noise v(rppd_node) irppd_check lin 1 1meg 1meg
 setplot noise11
 let rppd_psd = onoise_spectrum^2
 echo "rppd_psd = $&rppd_psd"
+
+* transfers from the reference current and from vpre, one at a time
+alter isample_probe acmag=0
+alter iread_probe acmag=0
+alter iprecharge_probe acmag=0
+alter ishare_probe acmag=0
+alter irppd_check acmag=0
+alter iref_probe acmag=1
+ac dec 20 10 2g
+write transfer_iref.raw v(xsample_cds.hr) v(read_pad) v(precharge_bus)
+alter iref_probe acmag=0
+alter vvpre_probe acmag=1
+ac dec 20 10 2g
+write transfer_vpre.raw v(xsample_cds.hr) v(read_pad) v(precharge_bus)
 
 .endc
 .end
