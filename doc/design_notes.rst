@@ -463,6 +463,20 @@ kept in model/column_spread.json, which names its command and commit, and
 the model bench prints the ratio at tt as cg_sigma_to_column, since benches
 share no results within a run.
 
+**kT/C counted twice.** The model took the noise bench's follower, select
+and buffer shares and put its own sampled kT/C of both holds and of the bus
+at both precharges in place of the holds share. The select share already
+holds the bus precharge, so the model read 12.94 e- where the bench gave
+12.57 e- (ss, 85 C). The model now takes the bench's five shares as they
+are. To give the read noise at other sampling instants, the bench also
+splits each share into white noise, 1/f noise (with its density at 1 Hz)
+and currents into a floating node, which fall as 1/f^2. The model scales
+the white part by the sum of the squared weights (2/N), the node currents
+as a random walk, and the 1/f part by its integral up to a band edge fitted
+to the plain CDS figure. Its Fowler-4 and Fowler-8 figures are 7.66 and
+6.68 e- against the bench's 7.69 and 6.71 e- (model_fowler4_agreement_pct
+-0.40, model_fowler8_agreement_pct -0.56, noise bench, ss, 85 C).
+
 Benches
 -------
 
@@ -518,3 +532,45 @@ still 0.14 mV short of its settled level at 25 us. The whole readout
 configuration, column bench at 33 runs included, took 20.4 minutes on
 8 cores (``signoff run signoff/readout.toml`` on revision be84b84), where
 CI took about 32 minutes for both configurations before these changes.
+
+**Reset PMOS at zero bias in the noise bench.** The noise bench held the
+integration node at vrst through its 1 PH inductor, so the off reset PMOS
+saw no drain-source voltage. After a reset the node sits the reset pedestal
+above vrst, 52.3 to 67.2 mV (column bench). The bench now holds row 1's
+nodes at vrst plus 67.2 mV, the largest of the three corners, and prints it
+as node_pedestal_mv. The low-gain plates stay at vrst, because they float on
+their MIM and do not follow the pedestal. At ss and 85 C the node then takes
+21 fA from its inductor (node_leak_fa), the reset PMOS's share is 1.23 e-,
+the holds share rose from 5.01 to 5.27 e- and the read noise from 12.57 to
+12.60 e- (noise bench, extracted tile). Over long integrations these
+currents take over. The model gives 11.7 e- from the node's currents at
+1 ms and 117 e- at 100 ms (N = 1, ss, 85 C), of which the dark current is
+3.3 and 33 e-. Note that it keeps the currents at their level after reset,
+while the node drifts as they discharge it.
+
+**Fowler sampling.** The bench weights each spectrum by
+abs(sum w_k exp(j 2 pi f t_k))^2, with w_k = 1/N at the N signal instants and
+-1/N at the N reset instants, which is 4 sin^2(pi f T) for N = 1 (checked to
+1e-5% on the plain figure in every run, fowler1_check_pct). Hold openings
+(ends of shr and shs) weight the sampling configuration, and reads (last
+tick of each colr and cols run) weight the read configuration. Above 100
+times the inverse of the shortest lag the weight is taken at its mean, 2/N.
+The Fowler rows are laid out from the sequencer's one-sample row in the
+order of the Fowler sequencer (benches/fowler.py), since the RTL does not
+take N samples yet. At ss and 85 C, Fowler-4 gives 7.69 e- and Fowler-8
+6.71 e- (noise bench, extracted tile), against 7 and 6 e- wanted. The hold
+openings of Fowler-8 are 91.4 us apart on average, so the node's currents
+grow (2.07 e- of reset PMOS at N = 8) and the 1/f noise is left at 4.64 e-
+for the follower, which is now the largest share.
+
+**Reference current and vpre.** The bench's iref (1 uA, 100 Mohm and 1 pF)
+and vpre (0.5 V through 100 ohm and 10 pF) are ideal. Two AC runs inject a
+current at iref and a voltage in series with vpre, and the post script
+weights the transfer to the reset hold at the hold openings, to the pad at
+the reads and to the bus at each precharge, added coherently. Per unit of
+white density the read noise is 7.13 e- per pA/sqrt(Hz) of iref and
+0.188 e- per nV/sqrt(Hz) of vpre with plain CDS, and 2.63 e- and 0.066 e-
+with Fowler-8. For 1.5 e- from both, equal in power, iref may carry
+0.149 pA/sqrt(Hz) and vpre 5.65 nV/sqrt(Hz). The reference reaches the
+column loads through vbn, and its noise must be about a quarter of the shot
+noise of 1 uA (0.57 pA/sqrt(Hz)) for plain CDS.

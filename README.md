@@ -84,9 +84,40 @@ into these shares:
 |---|---|---|
 | noise_follower_flicker_e | 7.1 | the follower's 1/f noise across the 24 us CDS interval |
 | noise_buffer_e | 6.9 | the buffer's own devices, input pair and output stage with its nulling resistor, across the 5 us between the two reads |
-| noise_holds_e | 5.0 | everything else sampled on the reset hold: the column load's sink, the vbn and vbc bias lines, the row select, the reset-sample switch and the detector's dark current |
+| noise_holds_e | 5.3 | everything else sampled on the reset hold: the column load's sink, the vbn and vbc bias lines, the row select, the reset-sample and range switches, the reset PMOS leaking at the reset pedestal and the detector's dark current |
 | noise_follower_thermal_e | 4.7 | the follower's thermal noise, sampled on the reset hold |
 | noise_select_e | 3.5 | the read path outside the buffer: the column-select switch, the bus precharge frozen before each read, the buffer's vbp bias line and the 50 ohm package resistor |
+
+The noise bench also weights the same spectra by the instants of a Fowler
+row, in which N reset samples are each read out after the reset and N signal
+samples after integration, and the CDS is the mean of the signal reads less
+the mean of the reset reads. Pixel-side noise is weighted at the hold
+openings, read-side noise at the reads, and the bus precharge's kT/C is a new
+sample at every read. Until the sequencer takes N samples, these rows are
+laid out from its one-sample row (benches/fowler.py). At ss and 85 C:
+
+| Samples a group | Read noise (e- rms) | Follower thermal | Follower 1/f | Holds | Select | Buffer |
+|---|---|---|---|---|---|---|
+| 1 (plain CDS) | 12.60 | 4.65 | 7.09 | 5.27 | 3.48 | 6.86 |
+| 4 | 7.69 | 2.33 | 5.09 | 3.55 | 1.74 | 3.48 |
+| 8 | 6.71 | 1.65 | 4.64 | 3.61 | 1.24 | 2.51 |
+
+White shares fall as 1/sqrt(N), to 35% at N = 8. The 1/f noise falls far
+less over the longer spacing, the follower's to 65% and that of the bias
+and of the buffer's input pair to about 78%, and the currents into the node
+(the reset PMOS and the range switch at the pedestal, the detector's dark
+current) grow with it. The holds share therefore stops falling between N = 4 and N = 8. The
+bench also gives what the reference current and vpre may carry, the two
+ideal sources of the bench that the chip must supply:
+
+| Source | Plain CDS | Fowler-4 | Fowler-8 | White density for 1.06 e- (plain CDS) |
+|---|---|---|---|---|
+| iref (1 uA) | 7.13 e- per pA/sqrt(Hz) | 3.69 | 2.63 | 0.149 pA/sqrt(Hz) |
+| vpre (0.5 V) | 0.188 e- per nV/sqrt(Hz) | 0.094 | 0.066 | 5.65 nV/sqrt(Hz) |
+
+The 1.06 e- is half of a 1.5 e- budget for both sources, in power. The shot
+noise of 1 uA is 0.57 pA/sqrt(Hz), so the reference must be filtered, or
+made quieter than shot noise, before it reaches the column.
 
 The read noise rose from 11.6 e- on the first tile to 12.6 e-. The pads,
 the fill and the bump raise C_0 from 14.2 to 14.9 fF, and the gain that falls
@@ -214,7 +245,7 @@ from bit 0).
 |---|---|---|
 | column | benches/column.spice | the whole column with the sequencer, six frames (high gain dark, 6 ke-, 2 ke-; low gain dark, 200 ke-, 60 ke-) at 100 kHz into 20 pF: pattern_error_pct, cg_hg_uv_e, offset_uv, power_mw, and the level the reset leaves on int (reset_pedestal_mv above vrst, detector_bias_v) |
 | ramp | benches/ramp.spice | the low-gain chain in track mode at 0.9 V detector bias up to 600 ke-: full_well_ke, nonlinearity_pct; C_0 and C_G from a high-gain charge step (c0_ff, cg_ff) |
-| noise | benches/noise.spice | .noise of the sampling and read configurations, CDS-weighted, plus sampled kT/C: read_noise_e (an estimate) and each share, with the CDS and read intervals taken from an Icarus run of rtl/sequencer.sv (cds_interval_us, read_interval_us) |
+| noise | benches/noise.spice | .noise of the sampling and read configurations, CDS-weighted, plus sampled kT/C, with the integration node held the reset pedestal (node_pedestal_mv) above vrst: read_noise_e (an estimate) and each share, with the CDS and read intervals taken from an Icarus run of rtl/sequencer.sv (cds_interval_us, read_interval_us); the same weighted at the instants of Fowler-4 and Fowler-8 rows (read_noise_fowler4_e, read_noise_fowler8_e and their shares); the model's Fowler figures against them (model_fowler4_agreement_pct); and AC runs from iref and vpre for the read noise per unit of their density (iref_plain_e_per_pa, vpre_plain_e_per_nv and the density each may carry) |
 | loop | benches/loop.spice | the buffer in unity gain into 50 ohm and 20 pF: phase_margin_deg, ugf_mhz, settle_us |
 | sequencer | benches/sequencer.spice | one row through d_cosim, kit buffers and level shifters: the time of every edge, the gap between pre and colr or cols, and the gap from the reset's release to the nearest other edge (reset_release_gap_ns) |
 | tile_node | benches/tile_node.spice | the extracted tile alone (signoff/tile.toml), with the bench detector on every pixel and rows 0, 2 and 3 in reset: c0_ff and cg_ff of pixel (1,1) from a charge step, the largest of the corner and the four extremes of supply and temperature, and follower_gain at the corner |
@@ -238,8 +269,10 @@ the corner's temperature, read from benches/detector.spice) and its bump,
 plus the node's own capacitance, and takes the column through the follower's
 DC transfer, the hold share and the buffer gain. From these it gives the
 conversion gain of each range, the range ratio, the low-gain ramp with the
-detector's forward current (full well and nonlinearity), the read noise from
-the noise bench's continuous shares plus sampled kT/C, the column offset from
+detector's forward current (full well and nonlinearity), the read noise
+against Fowler N and integration time from the noise bench's shares (each
+split into white, 1/f and node-current parts and re-weighted for the new
+sampling instants), the column offset from
 the kit's mismatch figures, and the gain spread from the holds' MIM figure
 and from mismatch samples of its own block runs. The model bench takes its
 parameters from block runs at each corner, with the switch timing read from
