@@ -70,7 +70,9 @@ def row_instants(timing):
 
 
 def fowler_row(timing, reads, integration_s=None):
-    """A row of `reads` samples a group, laid out from the sequencer's one-sample row.
+    """A row of `reads` samples a group, laid out from the sequencer's one-sample row,
+    for integration times that the RTL's trace does not run. rs stays high through
+    the added reads, which moves no instant.
 
     After the first reset sample, each further reset sample follows a read of the
     reset hold. After integration come the first signal sample, the reads of both

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.fowler import fowler_row, row_instants
+from benches.fowler import row_instants
 from benches.sequence import row_timing
 from model import noise as noise_model
 from readout import measure, report
@@ -424,12 +424,10 @@ def side_instants(instants):
 def report_fowler(bench, timing):
     """Fowler-N figures, each with its shares and parts, and the instants used.
     Returns the instants and total of each N."""
-    # The sequencer does not sample N times yet, so its rows are laid out from the
-    # one-sample row in the order that the Fowler sequencer will use.
-    print("# Fowler rows laid out from the sequencer's one-sample row")
+    print("# Fowler rows from the sequencer's trace with reads = 1 to 3")
     results = {}
     for reads in FOWLER_READS:
-        instants = row_instants(fowler_row(timing, reads))
+        instants = row_instants(row_timing(reads=reads.bit_length() - 1))
         name = f"fowler{reads}"
         for label, group in (("reset holds", instants.reset_holds), ("signal holds", instants.signal_holds),
                              ("reset reads", instants.reset_reads), ("signal reads", instants.signal_reads)):

@@ -109,3 +109,11 @@ def test_impossible_fowler_rows_fail():
         fowler_row(row, 2, integration_s=3e-6)
     with pytest.raises(SequenceError):
         fowler_row(fowler_row(row, 2), 2)
+
+
+@pytest.mark.parametrize("reads", [1, 2, 3])
+def test_laid_out_rows_sample_when_the_sequencer_does(reads):
+    traced = sequence.row_timing(reads=reads)
+    laid_out = fowler_row(sequence.row_timing(), 1 << reads)
+    assert laid_out.row_ticks == traced.row_ticks
+    assert row_instants(laid_out) == row_instants(traced)
