@@ -223,6 +223,71 @@ def timing_plot(path):
     plt.close(figure)
 
 
+def modes(run):
+    """Row time, pixel rate and read noise of each Fowler mode. Times come from the
+    sequencer's trace, the noise from the noise bench where it runs the mode and
+    from the model elsewhere."""
+    from model.sweeps import FOWLER_READS, SweepError, noise_figures, read_noise_sweep
+
+    try:
+        where, figures = noise_figures(run)
+        sweep = read_noise_sweep(figures, row_timing())
+    except SweepError as error:
+        raise DatasheetError(str(error)) from None
+    at_bench = {1: "read_noise_e", 4: "read_noise_fowler4_e", 8: "read_noise_fowler8_e"}
+    model_row = sweep[0][1]
+    plain = row_timing()
+    rows = []
+    for reads, (samples, modelled) in enumerate(zip(FOWLER_READS, model_row)):
+        timing = row_timing(reads=reads)
+        if timing.samples != samples:
+            raise DatasheetError(f"reads = {reads} gave N = {timing.samples}, not {samples}")
+        pixel_rate_khz = 1e-3 / (2 * samples * plain.read_interval_s)
+        name = at_bench.get(samples)
+        if name and name not in figures:
+            raise DatasheetError(f"the noise bench printed no {name}")
+        noise = f"{figures[name]:.2f} (noise bench)" if name else f"{modelled:.2f} (model)"
+        rows.append([str(reads), str(samples), str(timing.row_ticks), f"{1e6 * timing.row_s:g}",
+                     f"{pixel_rate_khz:.1f}", noise, f"{modelled:.2f}"])
+    lines = table(rows, ["reads", "N", "Row (ticks)", "Row (us)", "Pixel rate (kHz)",
+                         f"Read noise (e- rms, {where})", "Model (e- rms)"])
+    return lines
+
+
+def modes_plot(run, path):
+    """Read noise against integration time for each N, from the model, with the
+    noise bench's figures at the bench's integration."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    from model.sweeps import FOWLER_READS, SweepError, noise_figures, read_noise_sweep
+
+    try:
+        where, figures = noise_figures(run)
+        sweep = read_noise_sweep(figures, row_timing())
+    except SweepError as error:
+        raise DatasheetError(str(error)) from None
+    times = np.array([integration for integration, _, _, _ in sweep])
+    figure, axes = plt.subplots(figsize=(6, 3.4))
+    for column, samples in enumerate(FOWLER_READS):
+        line, = axes.loglog(times * 1e3, [totals[column] for _, totals, _, _ in sweep], marker="o",
+                            markersize=3, label=f"N = {samples}, model")
+        name = {1: "read_noise_e", 4: "read_noise_fowler4_e", 8: "read_noise_fowler8_e"}.get(samples)
+        if name:
+            axes.plot(times[0] * 1e3, figures[name], marker="s", markersize=7, fillstyle="none",
+                      color=line.get_color(), linestyle="none")
+    axes.plot([], [], marker="s", fillstyle="none", color="k", linestyle="none", label="noise bench")
+    axes.set_xlabel("integration time (ms)")
+    axes.set_ylabel("read noise (e- rms)")
+    axes.set_title(f"High-gain read noise at {where}\nan estimate from .noise and sampled kT/C", fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
 def main(argv):
     run = Path(argv[1]) if len(argv) > 1 else Path("build/signoff/readout")
     tile_run = Path(argv[2]) if len(argv) > 2 else Path("build/signoff/tile")
@@ -238,11 +303,13 @@ def main(argv):
         "model_against_transistors.rst": model_against_transistors(run),
         "verdicts.rst": verdicts([("readout", run), ("tile", tile_run)]),
         "open_items.rst": open_items(run, limits),
+        "modes.rst": modes(run),
     }
     for name, lines in sections.items():
         (GENERATED / name).write_text("\n".join(header + lines) + "\n")
     noise_plot(run, DOC / "noise_shares.png")
     timing_plot(DOC / "row_timing.png")
+    modes_plot(run, DOC / "read_noise_modes.png")
     print(f"datasheet tables in {GENERATED}, from {run} and {tile_run}")
 
 
