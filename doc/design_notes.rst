@@ -143,7 +143,8 @@ gate's poly endcaps (about 0.25 fF) are fixed by the pitch and the pad. The
 devices alone give a C_G of 2.58 fF (schematic tile, tt). C_0 reads 14.99 fF
 at its worst condition against its 15 fF limit (see "C_0 at its worst
 conditions" below), so a larger follower gate needs the gain that
-an isolated well would give it.
+an isolated well would give it. Such a well fails the crosstalk row (see
+"Isolated p-well for the follower").
 
 **Two tile builds at once.** The kit's PCell library writes each
 preprocessed PCell module into the temp folder under a fixed name, imports it
@@ -226,6 +227,68 @@ neighbours, so a neighbour pulled the other way counts as well.
 bench, every one of its 16 low-gain plates floats behind an open range
 switch, and the operating point failed with "timestep too small". Each plate
 is now held through its own 1 PH inductor, as the single pixel's was.
+
+**Isolated p-well for the follower.** The follower's 1/f noise is the
+largest share of the read noise, and a larger gate needs a higher follower
+gain to stay inside the C_0 budget. We therefore drew the follower and the row
+select, which share their diffusion, in an isolated p-well tied to the
+follower's source. The p-well is 5.71 x 2.25 um over nBuLay, closed by a ring
+of minimum NWell width (0.62 um) that merges with the PMOS well, so the ring,
+the buried layer and the PMOS well are all on vrst. A p-tap right of the row
+select ties the p-well to the source. These rules set the box:
+
+- NW.d1: 0.62 um from the NMOS n+ to the ring on every side.
+- NW.f1: 0.62 um from the ring to the p-well tap and to the substrate tap.
+  The substrate tap had to narrow from 0.78 to 0.5 um, and with the old tap
+  NW.f1 and NBL.f each fired 16 times.
+- pSD.d (0.18 um) and pSD.j1 (0.40 um) put the p-well tap's Activ 0.23 um
+  from the row select's drain.
+
+The boxes of two pixels lie 8 um or more apart, so NBL.b and NBL.c never bind.
+Activ density fell from 38.9% to 35.19%, against its 35% minimum. The tile
+configuration checks NBL.b to NBL.f, NW.b, NW.b1 and NW.f1 with connectivity
+in its FEOL pass and NBL.a and NW.a to NW.e1 in the maximal deck, and none of
+them fired. Magic reads nBuLay as deep n-well and extracts the enclosed p-well
+as a net of its own, so LVS matched a schematic with the body of both NMOS on
+the source. It extracts no junction of the p-well, the buried layer or the
+ring, so the extracted tile lacks the p-well's junction to vrst (about 20 fF
+at zero bias in the kit's isolbox model) and its leakage. The schematic pixel
+carried them as the kit's isolbox, and ngspice then found a false operating
+point (the column at -5.6 V) unless given a nodeset.
+
+The results come from the tile configuration, each the worst of the corner
+and the four extremes of supply and temperature. The follower gain is at tt
+and the column level is the column line at the reset level (tile_node
+bench, 4.9 us).
+
+==============================  ============  =============  =============
+Figure                          Substrate     Isolated,      Isolated,
+                                              W/L 1.0/2.0    W/L 1.0/4.0
+==============================  ============  =============  =============
+C_0                             14.99 fF      12.37 fF       12.98 fF
+Crosstalk                       1.47%         1.93%          2.47%
+Follower gain                   0.83          0.99           0.99
+Column at reset level           1.38-1.50 V   1.70-1.86 V    1.58-1.73 V
+==============================  ============  =============  =============
+
+The 1.0/4.0 um layout moves the row select 2 um to the right and was not
+made DRC clean (one M1.b notch a pixel). A 1.0/6.0 um follower does not fit
+beside the pad without a new floorplan.
+
+C_0 falls because the gate, its endcaps over the p-well and the guard are all
+bootstrapped, and a longer gate costs only about 0.3 fF per um of length. The
+crosstalk row fails, because a neighbour's change is the pad coupling over its
+C_0 (see "No room for a C_0 guard band"). With an ideal 3 fF added to every
+integration node of the extracted tile, C_0 read 15.28 fF and crosstalk still
+1.55% (tt), so no C_0 within the 15 fF row meets 1.5%. About 0.16 mV of the
+neighbour's 2.53 mV in the crosstalk bench (tt) is not coupling. A pixel that
+is not read floats its p-well about 0.5 V above the column line (2.31 V
+against about 1.78 V), which forward-biases the row select's drain junction to
+the column. Those p-wells then relax through it and pull their own int nodes
+along, by 3.8 mV in 3 us at tt. With 1.0/4.0 um the part of the crosstalk
+figure beyond the pad coupling grew to about 0.7 points. An isolated follower
+would need its row select outside the p-well, and the pads would need less
+coupling. The follower therefore stays on the substrate.
 
 Column operating point
 ----------------------

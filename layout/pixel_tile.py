@@ -139,21 +139,10 @@ rect(pixel, "Metal4", 0, VSS_RAIL - 0.2, PITCH, VSS_RAIL + 0.2)
 # Devices, under the ring of the bump pad and clear of its opening
 # One thick-oxide box per pixel, so the boxes of the two well types merge (TGO.e)
 rect(pixel, "ThickGateOx", 0, 0, PITCH, PITCH)
-
-# Isolated p-well of the follower and row select
-# The PMOS well closes the ring from below, so ring, buried layer and PMOS well are one
-# net on vrst. The ring is the minimum NWell width, and the buried layer reaches its
-# outer edge. The step at x = 9.65 keeps the well 0.62 um from the p-well tap (NW.f1)
-# and the PMOS drain 0.62 um inside the well (NW.c1).
-RING = 0.62
-ISOLATED = db.Region(box(6.14, 5.67, 11.85, 7.92)) + db.Region(box(9.65, 5.55, 11.85, 5.67))
-outer = box(6.14 - RING, 3.25, 11.85 + RING, 7.92 + RING)
-pixel.shapes(layer("NWell")).insert(db.Region(outer) - ISOLATED)
-rect(pixel, "nBuLay", 6.14 - RING, 5.55 - RING, 11.85 + RING, 7.92 + RING)
+rect(pixel, "NWell", 6.55, 3.25, 11.85, 5.55)
 
 ntap = pcell("ntap1", w="1u", l="1u")
-ptap = pcell("ptap1", w="0.5u", l="0.78u")
-well_tap = pcell("ptap1", w="0.72u", l="0.3u")
+ptap = pcell("ptap1", w="0.78u", l="0.78u")
 pmos = pcell("pmosHV", w="0.3u", l="0.4u", ng="1")
 follower = pcell("nmosHV", w="1.0u", l="2.0u", ng="1")
 select = pcell("nmosHV", w="1.0u", l="0.45u", ng="1")
@@ -162,17 +151,13 @@ capacitor = pcell("cmim", w="5.1u", l="5.1u")
 # Range switch on the left, reset mirrored on the right; they share the drain on int
 place(pixel, pmos, 7.17, 4.75)
 place(pixel, pmos, 9.03, 4.75, mirror=True)
-# The n-tap ties the PMOS well, the ring and the buried layer to vrst
+# The n-tap sits at the far end of the well, 1 um from any n+ of the NMOS (NBL.e)
 place(pixel, ntap, 10.2, 3.9)
 # Follower right above the shared drain, then the row select on their common diffusion
 place(pixel, follower, 6.76, 6.3)
 place(pixel, select, 9.14, 6.3)
-# Substrate tap 0.62 um left of the ring (NW.f1)
 PTAP = (4.4, 6.41)
 place(pixel, ptap, *PTAP)
-# p-well tap right of the row select, clear of its gate (pSD.j1) and drain (pSD.d)
-WELL_TAP = (10.5, 6.17)
-place(pixel, well_tap, *WELL_TAP)
 # Low-gain capacitor in the corner between four pads
 MIM = (0.85, 9.05)
 place(pixel, capacitor, *MIM)
@@ -202,7 +187,6 @@ pixel.shapes(layer("TopMetal1")).insert(guard)
 SOURCE = (11.6, 5.85)
 rect(pixel, "Metal1", 9.21, 5.7, 9.37, 6.3)
 rect(pixel, "Metal1", 9.21, 5.7, SOURCE[0], 6.0)
-rect(pixel, "Metal1", WELL_TAP[0] + 0.11, 5.9, WELL_TAP[0] + 0.61, WELL_TAP[1] + 0.28)
 stack(pixel, *SOURCE, "Metal1", "TopMetal1")
 for name, pad in (("Metal2", 0.4), ("Metal3", 0.4), ("Metal4", 0.4), ("Metal5", 0.62)):
     plate = box(8.0, 3.0, 11.9, 7.6)
@@ -240,9 +224,9 @@ rect(pixel, "Metal1", 6.2, 6.95, 6.99, 7.25)
 rect(pixel, "Metal1", 6.2, 6.95, 6.5, RAILS["vdd"])
 stack(pixel, 6.35, RAILS["vdd"], "Metal1", "Metal3")
 # The rails fill Metal3 above the pad, so the tap's vias reach Metal4 below them
-rect(pixel, "Metal1", PTAP[0] + 0.1, PTAP[1] + 0.14, PTAP[0] + 0.4, 7.6)
-stack(pixel, PTAP[0] + 0.25, 7.6, "Metal1", "Metal4")
-rect(pixel, "Metal4", PTAP[0] + 0.05, 7.6, PTAP[0] + 0.45, VSS_RAIL)
+rect(pixel, "Metal1", PTAP[0] + 0.24, PTAP[1] + 0.14, PTAP[0] + 0.54, 7.6)
+stack(pixel, PTAP[0] + 0.39, 7.6, "Metal1", "Metal4")
+rect(pixel, "Metal4", PTAP[0] + 0.19, 7.6, PTAP[0] + 0.59, VSS_RAIL)
 
 # Column line under the guard
 COLUMN_X = 13.65

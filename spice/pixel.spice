@@ -21,37 +21,29 @@ xrange int lg_n lg vrst sg13_hv_pmos w=0.3u l=0.4u ng=1
 xclg lg vss cap_cmim w=5.1u l=5.1u
 
 * Follower and row select
-* The two share one uncontacted n+ diffusion, split in half between them, and
-* sit in an isolated p-well tied to it, so the follower has no body effect.
+* The two share one uncontacted n+ diffusion, split in half between them.
 * 2 um2 of gate keeps its 1/f noise near 6 e- over the CDS interval
-xfollow vdd int source source sg13_hv_nmos w=1.0u l=2.0u ng=1
+xfollow vdd int source vss sg13_hv_nmos w=1.0u l=2.0u ng=1
 + ad=0.34p pd=2.68u as=0.19p ps=1.38u
 * minimum length, width of the follower strip, drops a few millivolts at 1.5 uA
-xselect source rs col source sg13_hv_nmos w=1.0u l=0.45u ng=1
+xselect source rs col vss sg13_hv_nmos w=1.0u l=0.45u ng=1
 + ad=0.19p pd=1.38u as=0.34p ps=2.68u
-
-* Isolated p-well
-* The drawn p-well is 13.11 um2 with 16.16 um of edge, and its buried layer
-* 26.97 um2 with 23.66 um of edge. The extraction holds neither junction, so
-* they are given here as the layout has them.
-xwell source vrst vss isolbox l=7.81u w=4.35u aw=13.11p pw=16.16u ab=26.97p pb=23.66u
 
 * Wire loads of the drawn pixel
 * Magic's capacitors on the nets of the tile's interior pixel (1,1), from the
 * tile's extracted netlist (signoff extract signoff/tile.toml), each lumped
-* onto the net it mostly reaches. int carries 4.55 fF in all: 2.48 fF to the
-* follower's source through the guard under the pad and the isolated p-well
-* under the gate's ends, 0.86 fF to the four neighbouring pads and 1.22 fF to
-* the rails and lines. The column line carries 3.04 fF a pixel, 0.57 fF of it
-* to the follower's source.
-xint_guard int source cparasitic c=2.48f
+* onto the net it mostly reaches. int carries 4.56 fF in all: 2.08 fF to the
+* follower's source through the guard under the pad, 0.86 fF to the four
+* neighbouring pads and 1.62 fF to the rails and lines. The column line carries
+* 2.97 fF a pixel, 0.42 fF of it to the follower's source.
+xint_guard int source cparasitic c=2.08f
 xint_lg int lg cparasitic c=0.08f
-xint_rails int vss cparasitic c=2.00f
+xint_rails int vss cparasitic c=2.40f
 xlg_switch lg lg_n cparasitic c=0.39f
-xlg_guard lg source cparasitic c=0.32f
-xlg_rails lg vss cparasitic c=2.68f
-xsource_column source col cparasitic c=0.57f
-xsource_rails source vss cparasitic c=6.10f
-xcolumn col vss cparasitic c=2.47f
+xlg_guard lg source cparasitic c=0.30f
+xlg_rails lg vss cparasitic c=2.62f
+xsource_column source col cparasitic c=0.42f
+xsource_rails source vss cparasitic c=6.06f
+xcolumn col vss cparasitic c=2.55f
 
 .ends pixel

@@ -8,12 +8,10 @@ xreset int rst_n vrst vrst sg13_hv_pmos w=0.3u l=0.4u ng=1
 xrange int lg_n lg vrst sg13_hv_pmos w=0.3u l=0.4u ng=1
 + ad=0.057p pd=0.68u as=0.102p ps=1.28u
 xclg lg vss cap_cmim w=5.1u l=5.1u
-* The follower and row select share their middle diffusion and sit in an
-* isolated p-well tied to that diffusion. Magic extracts no junction of the
-* p-well, the buried layer or the ring, so none is listed here.
-xfollow vdd int source source sg13_hv_nmos w=1.0u l=2.0u ng=1
+* The follower and row select share their middle diffusion.
+xfollow vdd int source vss sg13_hv_nmos w=1.0u l=2.0u ng=1
 + ad=0.34p pd=2.68u as=0.19p ps=1.38u
-xselect source rs col source sg13_hv_nmos w=1.0u l=0.45u ng=1
+xselect source rs col vss sg13_hv_nmos w=1.0u l=0.45u ng=1
 + ad=0.19p pd=1.38u as=0.34p ps=2.68u
 .ends tile_pixel
 
