@@ -43,7 +43,7 @@ module sequencer #(
     // Last tick of each step in a row of N = 1. The reset sample begins after the
     // clear and overlaps the last reset tick.
     localparam tick_t CLEAR         = 2;
-    localparam tick_t RESET_END     = 3;
+    localparam tick_t RESET_END     = 7;
     localparam tick_t SHR_END       = tick_t'(RESET_HOLD_OPENS);
     localparam tick_t INTEGRATE_END = SHR_END + tick_t'(INTEGRATE_TICKS);
     localparam tick_t SHS_END       = tick_t'(SIGNAL_HOLD_OPENS);
@@ -134,18 +134,19 @@ module sequencer #(
     // that kept the previous row's level would give each frame an offset of its own.
     // Tick 1 keeps pre, colr and cols off after the previous row's last read.
     //
-    // The pixel reset is held through tick 3 so that it releases on an edge of its own.
-    // The reset sample closes when the clear ends, at the end of tick 2, while the reset
-    // still clamps int, and it tracks the column through the release. Had the release
-    // shared that edge, the level left on int would depend on which level shifter
-    // switched first.
+    // The pixel reset is held through tick 7 and releases on an edge of its own. The reset
+    // sample closes when the clear ends, at the end of tick 2, while the reset still clamps
+    // int, and the follower needs about 2 us to pull the 8 pF hold up from vpre. Released
+    // earlier, int would float while the column still rose, and the follower's gate would
+    // carry that rise onto it as a pedestal of about 100 mV. Had the release shared the
+    // clear's edge, the level left on int would depend on which level shifter switched first.
     //
     // Row select is held one tick past the last signal sample, through the precharge tick
     // after it. A hold must open while the pixel still drives the column, because once rs
     // falls the column load pulls the column towards vss within nanoseconds.
     //
-    // Fowler samples after the first are not cleared first. A read shares the 4 pF hold
-    // with the 0.5 pF bus at vpre, so the read leaves the hold about 11% of the way to vpre
+    // Fowler samples after the first are not cleared first. A read shares the 8 pF hold
+    // with the 0.5 pF bus at vpre, so the read leaves the hold about 6% of the way to vpre
     // and the next sample must settle it again. That sample closes on the edge that ends
     // the read, which is harmless because the read was taken in the tick before and the
     // bus then sits at the hold's own level.

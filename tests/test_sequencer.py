@@ -45,7 +45,7 @@ def test_reset_releases_on_an_edge_of_its_own(timing):
     changed = table[1:] != table[:-1]
     reset = sequence.OUTPUTS.index("rst_n_pix")
     releases = [edge for edge in range(len(changed)) if changed[edge, reset] and table[edge + 1, reset]]
-    assert releases == [3]
+    assert releases == [7]
     assert np.count_nonzero(changed[releases[0]]) == 1
 
 
@@ -135,8 +135,8 @@ def test_fowler_row_hazards(fowler, reads):
     changed = table[1:] != table[:-1]
     reset = sequence.OUTPUTS.index("rst_n_pix")
     releases = [edge for edge in range(len(changed)) if changed[edge, reset] and table[edge + 1, reset]]
-    assert releases == [3]
-    assert np.count_nonzero(changed[3]) == 1
+    assert releases == [7]
+    assert np.count_nonzero(changed[7]) == 1
 
 
 def test_low_gain_fowler_row():
@@ -232,7 +232,7 @@ def row_of(ticks, runs):
 
 
 # colr and cols also clear the holds in tick 2, as in the RTL
-SHORT_ROW = [("rs", 1, 49), ("rst_n_pix", 1, 3), ("pre", 2, 2), ("colr", 2, 2), ("cols", 2, 2),
+SHORT_ROW = [("rs", 1, 49), ("rst_n_pix", 1, 7), ("pre", 2, 2), ("colr", 2, 2), ("cols", 2, 2),
              ("shr", 3, 9), ("shs", 27, 32), ("colr", 35, 40), ("cols", 43, 49)]
 
 
@@ -256,7 +256,7 @@ def test_missing_or_reversed_reads_fail(runs):
 
 
 # Fowler-N rows of 0.25 us ticks, N = 2
-FOWLER_ROW = [("rs", 1, 69), ("rst_n_pix", 1, 3), ("pre", 2, 2), ("colr", 2, 2), ("cols", 2, 2),
+FOWLER_ROW = [("rs", 1, 69), ("rst_n_pix", 1, 7), ("pre", 2, 2), ("colr", 2, 2), ("cols", 2, 2),
               ("shr", 3, 9), ("pre", 10, 10), ("colr", 12, 15), ("shr", 16, 20), ("shs", 41, 46),
               ("pre", 47, 47), ("colr", 49, 52), ("pre", 53, 53), ("cols", 55, 58), ("shs", 59, 68),
               ("pre", 69, 69), ("cols", 71, 74)]

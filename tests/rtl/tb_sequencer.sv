@@ -22,7 +22,7 @@ module tb_sequencer;
     localparam int SPANS = 11;
     localparam int SPAN_SIGNAL[SPANS] = '{RS,  RST_N_PIX, SHR, SHS, PRE, PRE, PRE, COLR, COLR, COLS, COLS};
     localparam int SPAN_FIRST[SPANS]  = '{1,   1,         3,   51,  2,   59,  69,  2,    61,   2,    71};
-    localparam int SPAN_LAST[SPANS]   = '{59,  3,         10,  58,  2,   59,  69,  2,    68,   2,    78};
+    localparam int SPAN_LAST[SPANS]   = '{59,  7,         10,  58,  2,   59,  69,  2,    68,   2,    78};
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
@@ -90,8 +90,8 @@ module tb_sequencer;
 
         steps(mode, 1, RESET_ON);
         steps(mode, 1, RESET_ON | PRE_ON | COLR_ON | COLS_ON);
-        steps(mode, 1, RESET_ON | SHR_ON);
-        steps(mode, 7, SHR_ON);
+        steps(mode, 5, RESET_ON | SHR_ON);
+        steps(mode, 3, SHR_ON);
         for (int k = 2; k <= sample_count; k++) begin
             read_hold(mode, COLR_ON);
             steps(mode, 8, SHR_ON);

@@ -25,7 +25,7 @@ module tb_sequencer_cosim;
     function automatic logic [0:7] expected(int k, logic range);
         logic [0:7] bits = '0;
         bits[RS]        = k >= 1 && k <= 59;
-        bits[RST_N_PIX] = !(k >= 1 && k <= 3);
+        bits[RST_N_PIX] = !(k >= 1 && k <= 7);
         bits[SHR]       = k >= 3 && k <= 10;
         bits[SHS]       = k >= 51 && k <= 58;
         bits[PRE]       = k == 2 || k == 59 || k == 69;
