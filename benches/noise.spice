@@ -31,10 +31,11 @@ roff off_source off 1k
 * sources. The inductors are open at every analysed frequency (the LC corner is
 * below 0.05 Hz), so no reset switch or solver conductance sets the noise there.
 * The integration nodes of row 1 sit the reset pedestal above vrst, as they do
-* after the reset, so the off reset PMOS leaks and makes its noise. 67.2 mV is the
-* largest pedestal of the column bench (ff). The low-gain plates stay at vrst
-* because they float on their MIM and do not follow the pedestal.
-.param pedestal = 67.2m
+* after the reset, so the off reset PMOS leaks and makes its noise. 33.2 mV is the
+* largest pedestal of the column bench (ff, signoff sim with the extracted tile).
+* The low-gain plates stay at vrst because they float on their MIM and do not
+* follow the pedestal.
+.param pedestal = 33.2m
 vnode_level node_level 0 {2.6 + pedestal}
 vplate_level plate_level 0 2.6
 vcolumn_level column_level 0 1.43
