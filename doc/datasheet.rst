@@ -144,14 +144,29 @@ Operating conditions
      -
      - 0.5
      -
+   * - vpre noise, white (nV/sqrt(Hz))
+     -
+     -
+     - 11.6
    * - iref (uA), from vdd
      -
      - 1.0
      -
+   * - iref noise, white (pA/sqrt(Hz))
+     -
+     -
+     - 0.16
    * - Output load
      -
      - 50 ohm and 20 pF
      -
+
+The noise limits of vpre and iref hold both sources to 1.5 e- of read noise
+together, split equally in power, in plain CDS at ss and 85 C, the tightest
+mode (noise bench, iref_allowed_pa and vpre_allowed_nv). The column loads
+see the reference through vbn, so the chip's reference must be filtered to
+about a quarter of the shot noise of 1 uA (0.57 pA/sqrt(Hz)). Fowler-4 and
+Fowler-8 allow about twice and three times the density.
 
 Every figure below holds at three corners, which combine the kit's process,
 resistor, capacitor and bipolar corners with supply and temperature:
@@ -206,7 +221,7 @@ step, and the bench reads it 50 ns before the select opens.
      - Ticks
      - Active signals
    * - Reset
-     - 1 to 3
+     - 1 to 7
      - rs, rst_n_pix low; pre, colr and cols in tick 2 clear both holds to vpre
    * - Reset sample
      - 3 to 10
@@ -227,9 +242,11 @@ step, and the bench reads it 50 ns before the select opens.
 .. image:: row_timing.png
    :alt: Sequencer outputs over one row
 
-The pixel reset releases at the end of tick 3 on a clock edge of its own,
+The pixel reset releases at the end of tick 7 on a clock edge of its own,
 while the reset sample tracks the column, so the level left on int is set by
-the reset PMOS and not by a race of level-shifter edges. The tick with pre,
+the reset PMOS and not by a race of level-shifter edges. By then the column
+has settled from the hold clear, so int does not float while the column
+still rises. The tick with pre,
 colr and cols all off comes before each select, so a hold never meets vpre
 while its read settles. At the end of a read the select opens on the edge
 that closes pre, which does no harm because that hold is not read again
@@ -242,6 +259,35 @@ somewhat more than vrst minus the common. The column bench reads the level
 at the end of the reset sample (extracted tile):
 
 .. include:: generated/reset_level.rst
+
+Read modes
+----------
+
+The reads pins choose Fowler-N sampling. After the reset the pixel is
+sampled onto the reset hold and read out N times, and after integration it
+is sampled onto the signal hold and read out N times. The converter
+averages each group, and CDS is the mean of the reset reads minus the mean
+of the signal reads. Each further sample and its read add 18 ticks to both
+sides of the integration, and every read takes 10 ticks, so the pixel rate
+falls as 1/N. Row times come from the RTL with 40 integration ticks. The
+read noise is at ss and 85 C, from the noise bench where it weights the
+spectra by the mode's sampling instants and from the model for N = 2, and
+like every read-noise figure it is an estimate from .noise plus sampled
+kT/C:
+
+.. include:: generated/modes.rst
+
+The gain of each Fowler-4 read and of their mean agrees with plain CDS
+within the fowler4_gain row below (fowler bench, whole column).
+
+.. image:: read_noise_modes.png
+   :alt: Read noise against integration time for each N
+
+Read noise against integration time from the model, which re-weights the
+noise bench's shares for the instants of each row. White noise falls as
+1/sqrt(N), the 1/f noise less, and the currents into the node (the detector's
+dark current and the reset PMOS's leakage at the reset pedestal) grow with
+the integration time, so at 85 C every mode reads about the same above 10 ms.
 
 Electrical characteristics
 --------------------------

@@ -373,6 +373,66 @@ With the extracted tile in the noise bench the estimate is 11.56 e- (noise
 bench, ss, 85 C, extracted pixel (0,0)). A 5% step of the reference current
 settles with no overshoot at the three corners.
 
+**Read noise toward 8 e- in plain CDS.** At 12.57 e- (whole run on
+revision ad3f468, noise bench, ss, 85 C, extracted tile) the shares were the
+follower's 1/f noise 7.13 e-, the buffer 6.91 e-, the holds 5.01 e-, the
+follower's thermal noise 4.70 e- and the read path 3.51 e-. We tried the
+levers in turn, each on the noise bench at ss and 85 C (``signoff sim``,
+extracted tile), with the node still held at vrst:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 50
+
+   * - Change
+     - Read noise (e-)
+     - Cost, and what it did
+   * - Holds of 8 pF in place of 4 pF
+     - 10.92
+     - 5329 um2 of MIM a hold. The sampled thermal shares fall by the square
+       root of two, and the hold to bus share rises from 0.89 to 0.93.
+   * - Input pair at 16 uA a side (160/1 um), 30 pF Miller capacitor,
+       mirror 24/2 um on 7.5 kohm, 6 kohm nulling resistor
+     - 10.44
+     - 16 uA more (53 uW at 3.3 V) and twice the Miller MIM. A phase margin
+       of 104 deg with a slow doublet, settling in 3.8 us at ss, 85 C.
+   * - The same with a 4 kohm nulling resistor
+     - 10.29
+     - Phase margin 70.5 to 92.9 deg, 1.01 to 1.53 MHz, settling 2.7 to
+       3.5 us (loop bench). Kept.
+   * - 60 pF Miller capacitor
+     - 10.18
+     - 0.52 to 0.73 MHz and settling in 4.0 to 5.6 us, longer than the
+       8-tick select. Rejected.
+   * - Second stage at 64 uA, 2.5 kohm nulling resistor
+     - 10.46
+     - The nulling resistor's noise rose with the output stage's
+       bandwidth. Rejected.
+   * - Read switches of twice the width
+     - 10.17
+     - The column select's noise spreads beyond the buffer's bandwidth.
+       Kept.
+   * - Follower in an isolated p-well
+     - not run
+     - Crosstalk 1.93%, see the Pixel tile section. Rejected.
+
+With the node at the real reset pedestal the same design reads 10.24 e-
+(pedestal 67.2 mV) and, after the longer reset below, 10.19 e- (33.2 mV).
+That is the best figure. The stretch target of 8 e- stays out of reach in
+plain CDS, because the follower alone leaves 7.33 e- (6.52 e- of 1/f and
+3.32 e- of thermal noise) and the holds share adds 3.93 e-, which gives
+8.3 e- with a noiseless read path. The 1/f share is set by the follower's
+gate area, which C_0 fixes: the tile_node row holds C_0 at 15 fF or less
+and the crosstalk row needs it at about 14.56 fF or more, so the gate
+cannot grow on the substrate and the isolated p-well failed on crosstalk.
+
+Per column the holds take 2 x 5329 um2 of MIM. At 15 um pitch, as 13 um
+wide strips, that is two holds of about 410 um, or one of them in a strip
+above and one below the array at 30 um pitch. The buffer (30 pF Miller
+MIM, 141 um square, and the 160/1 um input pair), the bias with its 6.5 pF
+and 5 pF filters, and the precharge are drawn once per chip. Supply power
+is 0.250 mW at tt (column bench, ``signoff sim``, extracted tile).
+
 Level shifter and sequencer
 ---------------------------
 
@@ -431,7 +491,25 @@ rather than the 0.9 V between vrst and the common (column bench, extracted
 tile). The nearest other edge is 499.4 to 499.9 ns from the release at the
 three corners, against level-shifter delays of 0.24 to 2.5 ns (sequencer
 bench, schematic). The row stays at 78 ticks and the CDS interval at 24 us,
-both set in rtl/sequencer.sv.
+both set in rtl/sequencer.sv. The release later moved to the end of tick 7
+(see the next entry).
+
+**Reset pedestal from the hold clear.** With the 8 pF holds the reset
+pedestal read 114.6 mV at tt (column bench, ``signoff sim``), where it had
+been 52 to 67 mV with 4 pF. The clear in tick 2 leaves both holds at vpre,
+and the reset sample then drags the column line down to about 0.5 V. The
+follower needs about 2 us to pull the larger hold back up, and with the
+reset released at the end of tick 3 int floated while the column still
+rose. The follower's gate and the guard under the pad carried that rise
+onto int. The reset PMOS alone leaves about 12 mV (ss, 85 C, extracted
+tile driven by ideal edges in a check outside the project). The pedestal
+forward-biases the reset and range PMOS drains against their well, and at
+67 mV their leakage gave 2.07 e- each in Fowler-8. The reset now releases
+at the end of tick 7, still on an edge of its own and 1.5 us before the
+reset hold opens. The pedestal is 25.1 to 33.2 mV over the corners and the
+dark offset -0.32 to 0.09 mV (column bench, ``signoff sim``). A release at
+the end of tick 8 gave 26.8 mV but a dark offset of -3.4 mV at tt, because
+the hold had only 1 us to settle the release's own kick.
 
 **d_cosim output at time zero.** The cosimulated outputs read 0 for the
 first few nanoseconds of a run, which pulses the pixel reset. Benches measure
@@ -449,16 +527,18 @@ the signal hold at 56, 70, 79 and 88 us, and the reads are taken at 10, 19,
 28 and 61 us and at 66, 75, 84 and 93 us. benches/sequence.py reads these
 instants from the RTL for the noise bench.
 
-The holds are cleared only in tick 2. A read shares the 4 pF hold with the
-0.5 pF bus at vpre, so it leaves the hold about 11% of the way to vpre, and
+The holds are cleared only in tick 2. A read shares the 8 pF hold with the
+0.5 pF bus at vpre, so it leaves the hold about 6% of the way to vpre, and
 the next sample settles it from there through the pixel follower in 8
 ticks. Each further sample closes on the edge that ends the read before it
 on the same hold. The read has been taken by then and the bus sits at the
 hold's level, so the race between the two switches changes the kick on the
 column only by the bus's share. Unlike the first reset sample, these
-samples close while int floats. The mode has run only in the logic bench
-and the flow. No transistor bench runs N > 1, so the kick these samples
-leave on int has not been simulated.
+samples close while int floats. The Fowler bench runs a dark and a 6 ke-
+frame in plain CDS and then in Fowler-4 through the whole column, with the
+mode changed between rows. Each read's gain and the mean's agree with plain
+CDS within 0.24% (fowler bench, ``signoff sim``, tt), so the kicks of the
+re-samples reverse as the column settles.
 
 Corners
 -------
@@ -622,16 +702,18 @@ CI took about 32 minutes for both configurations before these changes.
 **Reset PMOS at zero bias in the noise bench.** The noise bench held the
 integration node at vrst through its 1 PH inductor, so the off reset PMOS
 saw no drain-source voltage. After a reset the node sits the reset pedestal
-above vrst, 52.3 to 67.2 mV (column bench). The bench now holds row 1's
-nodes at vrst plus 67.2 mV, the largest of the three corners, and prints it
-as node_pedestal_mv. The low-gain plates stay at vrst, because they float on
+above vrst, 52.3 to 67.2 mV (column bench) before the longer reset. The
+bench now holds row 1's nodes at vrst plus the largest pedestal of the three
+corners and prints it as node_pedestal_mv. The value is a parameter of the
+deck, copied from the column bench, and must follow it. The low-gain plates stay at vrst, because they float on
 their MIM and do not follow the pedestal. At ss and 85 C the node then takes
 21 fA from its inductor (node_leak_fa), the reset PMOS's share is 1.23 e-,
 the holds share rose from 5.01 to 5.27 e- and the read noise from 12.57 to
-12.60 e- (noise bench, extracted tile). Over long integrations these
-currents take over. The model gives 11.7 e- from the node's currents at
-1 ms and 117 e- at 100 ms (N = 1, ss, 85 C), of which the dark current is
-3.3 and 33 e-. Note that it keeps the currents at their level after reset,
+12.60 e- (noise bench, extracted tile). With the longer reset the pedestal
+is 33.2 mV and the node takes 8.6 fA. Over long integrations these currents
+take over. The model gives 7.6 e- from the node's currents at 1 ms and
+76 e- at 100 ms (N = 1, ss, 85 C), of which the dark current is 3.2 and
+32 e-. Note that it keeps the currents at their level after reset,
 while the node drifts as they discharge it.
 
 **Fowler sampling.** The bench weights each spectrum by
@@ -641,22 +723,26 @@ abs(sum w_k exp(j 2 pi f t_k))^2, with w_k = 1/N at the N signal instants and
 (ends of shr and shs) weight the sampling configuration, and reads (last
 tick of each colr and cols run) weight the read configuration. Above 100
 times the inverse of the shortest lag the weight is taken at its mean, 2/N.
-The Fowler rows are laid out from the sequencer's one-sample row in the
-order of the Fowler sequencer (benches/fowler.py), since the RTL does not
-take N samples yet. At ss and 85 C, Fowler-4 gives 7.69 e- and Fowler-8
-6.71 e- (noise bench, extracted tile), against 7 and 6 e- wanted. The hold
-openings of Fowler-8 are 91.4 us apart on average, so the node's currents
-grow (2.07 e- of reset PMOS at N = 8) and the 1/f noise is left at 4.64 e-
-for the follower, which is now the largest share.
+The instants come from the sequencer's trace with reads = 2 and 3. The
+model's integration sweep lays its rows out from the one-sample row
+(benches/fowler.py), and a test checks that the laid-out rows sample at the
+RTL's instants. On the first design, with 4 pF holds and a 67.2 mV
+pedestal, Fowler-4 gave 7.69 e- and Fowler-8 6.71 e- (noise bench, ss,
+85 C, extracted tile), against 7 and 6 e- wanted. The hold openings of
+Fowler-8 are 91.4 us apart on average, so the node's currents grew (2.07 e-
+of reset PMOS at N = 8) and the follower's 1/f noise was left at 4.64 e-.
+With the 8 pF holds, the new buffer and the longer reset, Fowler-4 gives
+6.51 e- and Fowler-8 5.74 e- (noise bench, ``signoff sim``, ss, 85 C).
 
 **Reference current and vpre.** The bench's iref (1 uA, 100 Mohm and 1 pF)
 and vpre (0.5 V through 100 ohm and 10 pF) are ideal. Two AC runs inject a
 current at iref and a voltage in series with vpre, and the post script
 weights the transfer to the reset hold at the hold openings, to the pad at
 the reads and to the bus at each precharge, added coherently. Per unit of
-white density the read noise is 7.13 e- per pA/sqrt(Hz) of iref and
-0.188 e- per nV/sqrt(Hz) of vpre with plain CDS, and 2.63 e- and 0.066 e-
-with Fowler-8. For 1.5 e- from both, equal in power, iref may carry
-0.149 pA/sqrt(Hz) and vpre 5.65 nV/sqrt(Hz). The reference reaches the
-column loads through vbn, and its noise must be about a quarter of the shot
-noise of 1 uA (0.57 pA/sqrt(Hz)) for plain CDS.
+white density the read noise is 6.66 e- per pA/sqrt(Hz) of iref and
+0.091 e- per nV/sqrt(Hz) of vpre with plain CDS, and 2.48 e- and 0.032 e-
+with Fowler-8 (noise bench, ``signoff sim``, ss, 85 C, on the final design).
+For 1.5 e- from both, equal in power, iref may carry 0.159 pA/sqrt(Hz) and
+vpre 11.6 nV/sqrt(Hz). The reference reaches the column loads through vbn,
+and its noise must be about a quarter of the shot noise of 1 uA
+(0.57 pA/sqrt(Hz)) for plain CDS.

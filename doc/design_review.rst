@@ -11,7 +11,7 @@ Rows 24 to 38 come from a review of the drawn tile, the model and the
 sequencer side by side, with the tile's GDS measured and the noise bench's
 spectra split by device, and from a review of the plan for an arrayable
 pixel, lower read noise and Fowler sampling. Rows 26, 31, 37 and 38 belong
-to the read-noise work that follows, and their cover is planned there.
+to the read-noise work that followed.
 Rows 39 to 43 come from a review of the arrayable tile and the model.
 
 .. list-table::
@@ -218,7 +218,9 @@ Rows 39 to 43 come from a review of the arrayable tile and the model.
      - spreads the gain; the detector bias is not the stated 0.9 V
      - The reset ends with tick 3, on an edge of its own, while the reset
        sample tracks the column. Gain sigma 0.42% before, 0.036% after;
-       pedestal sigma 28.5 mV before, 0.36 mV after.
+       pedestal sigma 28.5 mV before, 0.36 mV after. With the 8 pF holds
+       the release moved to the end of tick 7, after the column has
+       settled from the clear.
      - column bench prints ``reset_pedestal_mv`` and ``detector_bias_v``;
        ``make column-spread``; sequencer bench prints
        ``reset_release_gap_ns``; the Verilator bench checks that the release
@@ -239,9 +241,12 @@ Rows 39 to 43 come from a review of the arrayable tile and the model.
        kT/C, which counts the precharge twice and overlaps the follower's
        sampled thermal noise.
      - a model figure right for the wrong reason
-     - Planned: the model takes the noise bench's shares as they are, by
-       device.
-     - planned with the read-noise work (model bench against the noise bench)
+     - The model takes the noise bench's five shares as they are, split into
+       white, 1/f and node-current parts, with no kT/C of its own. Fowler-4
+       and Fowler-8 from the model agree with the bench within 0.12% (ss,
+       85 C).
+     - noise bench prints ``model_fowler4_agreement_pct`` and
+       ``model_fowler8_agreement_pct``; tests/test_model.py
    * - 27
      - The tile misses nine of the kit's density rules (Activ 2.5%, GatPoly
        2.1%, Metal1 6.9% and so on), and a chip's fill would land near int
@@ -281,9 +286,13 @@ Rows 39 to 43 come from a review of the arrayable tile and the model.
        the bench's reference current is noiseless.
      - the stretch row; a user's noise figure depends on an unstated
        reference
-     - Planned: the noise push and Fowler-N as a mode; the noise that the
-       reference and vpre may carry stated as requirements.
-     - planned with the read-noise work (noise bench at ss, 85 C)
+     - 8 pF holds, a buffer at twice the input gm with a 30 pF Miller
+       capacitor, wider read switches and a longer reset give 10.19 e- in
+       plain CDS, and Fowler-N is a mode (6.51 e- at N = 4, 5.74 e- at
+       N = 8). The stretch row stays missed, with its attempts in the design
+       notes. The datasheet states the noise that iref and vpre may carry.
+     - noise bench at ss, 85 C (``read_noise_e``, ``read_noise_fowler4_e``,
+       ``read_noise_fowler8_e``, ``iref_allowed_pa``, ``vpre_allowed_nv``)
    * - 32
      - The datasheet says that the all-off tick keeps every held level from
        vpre, that the reset run follows the column's first ten ticks, and
@@ -328,16 +337,21 @@ Rows 39 to 43 come from a review of the arrayable tile and the model.
      - Plain CDS at 8 e- needs the follower's 1/f at 5 e-, which costs gate
        that C_0 does not have, and the reference's noise was left out.
      - the noise budget is unreachable as written
-     - Planned: the follower's body in an isolated well as the lever, a
-       reference share, the floor stated, attempts recorded.
-     - planned with the read-noise work
+     - The follower was drawn in an isolated p-well. DRC and LVS passed, but
+       C_0 fell to 12.37 fF and crosstalk rose to 1.93%, so it was not kept.
+       The reference share is stated, and the floor (8.3 e- with a
+       noiseless read path) and every attempt are in the design notes.
+     - tile configuration (the trial's figures in the design notes); noise
+       bench at ss, 85 C
    * - 38
      - Fowler-N costs 18 ticks a read, and over its spacing the load's,
        reference's and buffer's 1/f no longer cancel.
      - the mode's rate and noise claims
-     - Planned: row time and pixel rate per N; noise weighted by the real
-       sample and read instants.
-     - planned with the Fowler-N mode
+     - The datasheet gives the row time and pixel rate of each N from the
+       RTL. The noise bench weights each spectrum by the sampling and read
+       instants of the sequencer's own Fowler rows.
+     - noise bench at ss, 85 C; fowler bench (``fowler4_gain``); logic
+       bench
    * - 39
      - The tile draws no fill exclusion, so a chip's filler would put floating
        metal beside the pads, where C_0 read 15.57 fF against 14.75 fF

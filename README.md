@@ -213,16 +213,17 @@ a row starts, and lg is low while no row runs.
 
 | Step | Ticks | Active signals |
 |---|---|---|
-| Reset | 1 to 3 | rs, rst_n low; pre, colr and cols in tick 2 to clear both holds to vpre |
+| Reset | 1 to 7 | rs, rst_n low; pre, colr and cols in tick 2 to clear both holds to vpre |
 | Reset sample | 3 to 10 | rs, shr (from the end of the clear, while the reset still clamps int) |
 | Integrate | 11 to 50 | rs |
 | Signal sample | 51 to 58 | rs, shs |
 | Read reset level | 59 to 68 | pre (59, with rs), all off (60), colr (61 to 68) |
 | Read signal level | 69 to 78 | pre (69), all off (70), cols (71 to 78) |
 
-The pixel reset releases at the end of tick 3, on a clock edge that no other
+The pixel reset releases at the end of tick 7, on a clock edge that no other
 output shares, so the level it leaves on int is set by the reset PMOS alone
-and not by the order in which two level shifters switch. The reset hold
+and not by the order in which two level shifters switch. By then the column
+has settled from the hold clear onto the 8 pF reset hold. The reset hold
 opens at the end of tick 10 and the signal hold at the end of tick 58, so the
 CDS interval is 24 us. These counts are set in rtl/sequencer.sv, and the
 model bench and the datasheet's timing plot read them from a short Icarus
@@ -258,6 +259,7 @@ shs, colr, cols, pre, lg from bit 0).
 | ramp | benches/ramp.spice | the low-gain chain in track mode at 0.9 V detector bias up to 600 ke-: full_well_ke, nonlinearity_pct; C_0 and C_G from a high-gain charge step (c0_ff, cg_ff) |
 | noise | benches/noise.spice | .noise of the sampling and read configurations, CDS-weighted, plus sampled kT/C, with the integration node held the reset pedestal (node_pedestal_mv) above vrst: read_noise_e (an estimate) and each share, with the CDS and read intervals taken from an Icarus run of rtl/sequencer.sv (cds_interval_us, read_interval_us); the same weighted at the instants of Fowler-4 and Fowler-8 rows (read_noise_fowler4_e, read_noise_fowler8_e and their shares); the model's Fowler figures against them (model_fowler4_agreement_pct); and AC runs from iref and vpre for the read noise per unit of their density (iref_plain_e_per_pa, vpre_plain_e_per_nv and the density each may carry) |
 | loop | benches/loop.spice | the buffer in unity gain into 50 ohm and 20 pF: phase_margin_deg, ugf_mhz, settle_us |
+| fowler | benches/fowler.spice | the whole column reads a dark and a 6 ke- frame in plain CDS, then in Fowler-4 with the mode changed between rows: the gain of each Fowler-4 read's CDS and of their mean against plain CDS (gain_error_pct, the worst of both) |
 | sequencer | benches/sequencer.spice | one row through d_cosim, kit buffers and level shifters: the time of every edge, the gap between pre and colr or cols, and the gap from the reset's release to the nearest other edge (reset_release_gap_ns) |
 | tile_node | benches/tile_node.spice | the extracted tile alone (signoff/tile.toml), with the bench detector on every pixel and rows 0, 2 and 3 in reset: c0_ff and cg_ff of pixel (1,1) from a charge step, the largest of the corner and the four extremes of supply and temperature, and follower_gain at the corner |
 | crosstalk | benches/crosstalk.spice | the extracted tile alone (signoff/tile.toml), with the bench detector on every pixel: a 10 ke- step on pixel (1,1) read on its four nearest neighbours, each with its own row selected, as a percentage of the step, at the corner and the four extremes of supply and temperature (neighbour_max_pct, the largest magnitude, and each neighbour of that run) |
@@ -317,7 +319,7 @@ with numpy, scipy, pytest and matplotlib, and make.
 | `make logic` | the sequencer's testbench and reset test alone |
 | `make flow` | the sequencer through the stock flow alone, under build/flow |
 | `make model` | the model's table, photon transfer and linearity (doc/generated/model.rst, doc/photon_transfer.png, doc/linearity.png) from the model bench's parameters of the last whole run |
-| `make datasheet` | `make model`, then the datasheet's tables and plots (doc/generated/, doc/noise_shares.png, doc/row_timing.png, doc/column_frames.png, doc/pixel_tile.png) from the last whole runs |
+| `make datasheet` | `make model`, then the datasheet's tables and plots (doc/generated/, doc/noise_shares.png, doc/row_timing.png, doc/read_noise_modes.png, doc/column_frames.png, doc/pixel_tile.png) from the last whole runs |
 | `make column-spread-reference` | runs the column bench's 30 mismatch samples at tt on the committed design and writes model/column_spread.json, the column's gain sigma that the model bench compares its own with (about 12 minutes on 8 cores, `JOBS=N` for fewer) |
 | `make model-reference` | reruns the model bench at typical and writes model/typical.json, the range ratio that the stretch row holds the other corners to |
 | `make test` | what CI runs: builds the sequencer and the tile, runs pytest, then `signoff run` on every configuration in signoff/ |
