@@ -56,3 +56,19 @@ def test_limit_text():
 def test_model_sweeps_need_every_corner(tmp_path):
     with pytest.raises(sweeps.SweepError):
         sweeps.find_corners(tmp_path)
+
+
+def test_modes_table_from_the_rtl_and_the_noise_bench(monkeypatch):
+    figures = {"read_noise_e": 10.2, "read_noise_fowler4_e": 6.5, "read_noise_fowler8_e": 5.7}
+    monkeypatch.setattr(sweeps, "noise_figures", lambda run: ("ss_3v0_m40c_temp_85.0", figures))
+    monkeypatch.setattr(sweeps, "read_noise_sweep", lambda found, timing: [(24e-6, [10.1, 8.0, 6.4, 5.6], 1.2, 0.5)])
+    lines = datasheet.modes("run")
+    rows = [line.split() for line in lines if line[:1].isdigit()]
+    assert [row[:5] for row in rows] == [["0", "1", "78", "39", "100.0"], ["1", "2", "114", "57", "50.0"],
+                                        ["2", "4", "186", "93", "25.0"], ["3", "8", "330", "165", "12.5"]]
+    assert rows[0][5:7] == ["10.20", "(noise"] and rows[1][5:7] == ["8.00", "(model)"]
+    assert rows[3][5] == "5.70" and rows[3][-1] == "5.60"
+
+    del figures["read_noise_fowler8_e"]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.modes("run")
