@@ -8,14 +8,14 @@ verylowflux-readout is one readout column for a low-capacitance photodiode
 array hybridised at 15 um pitch. Each pixel is a source follower per
 detector: the diode's charge lands on an integration node that holds only
 the diode, its bump pad and about 5.1 fF of gate, junction and wire, so the
-high-gain range gives about 7.9 uV/e- at the output. A 40 fF MIM switched
+high-gain range gives about 8.3 uV/e- at the output. A 40 fF MIM switched
 onto the node gives a low-gain range of about 2 uV/e- and a full well of
 410 ke- or more. The column holds 16 pixels, a cascoded load that draws its
 current through the whole read, a correlated double sampling (CDS) stage on
-two 4 pF MIM holds, a bus precharge, a unity-gain Miller buffer into 20 pF
+two 8 pF MIM holds, a bus precharge, a unity-gain Miller buffer into 20 pF
 off chip, a bias mirror and eight level shifters. A SystemVerilog sequencer
 at 2 MHz and 1.2 V runs one row at a time at a 100 kHz pixel rate, with the
-range as a pin.
+range and the Fowler-N read mode as pins.
 
 The input stage follows "Infrared ROIC for very low flux and very low noise
 applications" (Fièque et al., §3.3), and the constant column current follows
@@ -27,8 +27,8 @@ its §3.7.
     detector |-- range PMOS -- CLG 40 fF
              +-- int -- follower NMOS -- row select --+-- col -- cascoded load (1.5 uA)
                            16 pixels, row 1 active    |
-                                                      +-- shr -- CR 4 pF -- colr --+
-                                                      +-- shs -- CS 4 pF -- cols --+-- bus (0.5 pF)
+                                                      +-- shr -- CR 8 pF -- colr --+
+                                                      +-- shs -- CS 8 pF -- cols --+-- bus (0.5 pF)
                                                                                    |
                                precharge to vpre ----------------------------------+
                                buffer, two-stage Miller, unity gain -- out -- 50 ohm -- 20 pF

@@ -5,9 +5,9 @@ low-capacitance photodiode array at 15 um pitch, on IHP SG13G2 (sg13_hv MOS,
 cap_cmim and rppd). Each pixel is a source follower per detector (SFD): the
 photodiode's charge lands on an integration node that holds only the diode,
 its bump pad and about 5.1 fF of gate, junction and wire, so one electron
-moves the output by about 7.9 uV in the high-gain range. A 40 fF MIM switched
+moves the output by about 8.3 uV in the high-gain range. A 40 fF MIM switched
 onto the node gives a low-gain range with a deep well. The column samples
-each pixel just after reset and again after integration on two 4 pF holds,
+each pixel just after reset and again after integration on two 8 pF holds,
 reads both levels out through a unity-gain buffer into 20 pF, and the
 correlated double sample (CDS) is their difference.
 
@@ -20,8 +20,8 @@ current constant through the read as in its §3.7.
  detector |-- range PMOS -- CLG 40 fF
           +-- int -- follower NMOS -- row select --+-- col -- cascoded load (1.5 uA)
                         16 pixels, row 1 active    |
-                                                   +-- shr -- CR 4 pF -- colr --+
-                                                   +-- shs -- CS 4 pF -- cols --+-- bus (0.5 pF)
+                                                   +-- shr -- CR 8 pF -- colr --+
+                                                   +-- shs -- CS 8 pF -- cols --+-- bus (0.5 pF)
                                                                                 |
                             precharge to vpre ----------------------------------+
                             buffer, two-stage Miller, unity gain -- out -- 50 ohm -- 20 pF
@@ -42,39 +42,41 @@ model bench runs the Python model on block runs of the extracted tile, the
 column and the schematic CDS stage, precharge and buffer, and compares it
 with a short run of the whole column. The logic and flow benches run the
 sequencer's RTL and its routed layout. Both configurations end
-`SIGNOFF PASS`. signoff/pending holds three open items of the project's
-own: the column bench's run time (doc/design_notes.rst, Benches), the tile's
-extraction guard band, and the Activ and GatPoly fill exclusion, which
-signoff's extraction cannot read (doc/design_notes.rst, Pixel tile).
+`SIGNOFF PASS` (both on revision bcc434b). signoff/pending holds five open items of
+the project's own: the column bench's run time (doc/design_notes.rst,
+Benches), the tile's extraction guard band, the Activ and GatPoly fill
+exclusion, which signoff's extraction cannot read (doc/design_notes.rst,
+Pixel tile), and the two stretch rows, which are missed.
 
 | Row | Limit | Figure | Where (worst) | From | Run |
 |---|---|---|---|---|---|
-| function_typical | pattern error at most 5% | 0.33% | tt_3v3_27c | extracted tile | column bench |
-| function_all_corners | pattern error at most 5% | 0.37% (0.27 to 0.37) | ff_3v6_85c | extracted tile | column bench |
-| hg_conversion_gain | at least 5 uV/e-, extracted | 7.90 uV/e- (7.90 to 7.97) | ss_3v0_m40c | extracted tile | column bench |
-| lg_full_well | at least 120 ke- at 3.0 V, extracted | 414 ke- (414 to 489) | ff_3v6_85c at 3.0 V | extracted tile | ramp bench |
-| lg_nonlinearity | at most 2% | 0.67% (0.64 to 0.67) | tt_3v3_27c | extracted tile | ramp bench |
-| hg_read_noise | at most 15 e- rms at 85 C, slow | 12.6 e- rms, an estimate | ss_3v0_m40c at 85 C | extracted tile, .noise plus sampled kT/C | noise bench |
-| hg_gain_sigma | sigma/mean at most 2% | 0.044% | tt_3v3_27c, 30 seeds | extracted tile | column bench |
-| column_offset_sigma | sigma at most 1 mV | 39 uV | tt_3v3_27c, 30 seeds | extracted tile | column bench |
-| supply_power | at most 0.8 mW | 0.194 mW | tt_3v3_27c | extracted tile | column bench |
-| buffer_phase_margin | at least 60 deg | 77.4 deg (77.4 to 95.1) | ff_3v6_85c | schematic | loop bench |
-| model_agreement | at most 3% | 0.26% (0.19 to 0.26) | tt_3v3_27c | model against the extracted tile in the column | model bench |
+| function_typical | pattern error at most 5% | 0.32% | tt_3v3_27c | extracted tile | column bench |
+| function_all_corners | pattern error at most 5% | 0.38% (0.27 to 0.38) | ff_3v6_85c | extracted tile | column bench |
+| hg_conversion_gain | at least 5 uV/e-, extracted | 8.30 uV/e- (8.30 to 8.35) | ss_3v0_m40c | extracted tile | column bench |
+| lg_full_well | at least 120 ke- at 3.0 V, extracted | 420 ke- (420 to 494) | ff_3v6_85c at 3.0 V | extracted tile | ramp bench |
+| lg_nonlinearity | at most 2% | 0.69% (0.65 to 0.69) | tt_3v3_27c | extracted tile | ramp bench |
+| hg_read_noise | at most 15 e- rms at 85 C, slow | 10.2 e- rms, an estimate | ss_3v0_m40c at 85 C | extracted tile, .noise plus sampled kT/C | noise bench |
+| hg_gain_sigma | sigma/mean at most 2% | 0.047% | tt_3v3_27c, 30 seeds | extracted tile | column bench |
+| column_offset_sigma | sigma at most 1 mV | 44 uV | tt_3v3_27c, 30 seeds | extracted tile | column bench |
+| supply_power | at most 0.8 mW | 0.250 mW | tt_3v3_27c | extracted tile | column bench |
+| buffer_phase_margin | at least 60 deg | 70.5 deg (70.5 to 92.9) | ff_3v6_85c | schematic | loop bench |
+| model_agreement | at most 3% | 0.66% (0.58 to 0.66) | ss_3v0_m40c | model against the extracted tile in the column | model bench |
 | sequencer_bench, sequencer_reset_unknowns | no failure, no unknown | 0 and 0 | no corner | RTL | logic bench |
 | sequencer_routing | no violation | 0 | no corner | routed layout | flow bench |
-| sequencer_setup_slack, sequencer_hold_slack | no negative slack at slow and fast, 5% derate | 399.01 ns and 0.201 ns | fast library corner for hold | routed layout | flow bench |
-| hg_read_noise_stretch (stretch) | at most 8 e- rms | 12.6 e- rms, missed | ss_3v0_m40c at 85 C | extracted tile | noise bench |
-| range_ratio_stretch (stretch) | within 5% of typical | 6.71%, missed (ratio 3.69 to 4.22 against 3.95 at tt) | ff_3v6_85c | model | model bench |
+| sequencer_setup_slack, sequencer_hold_slack | no negative slack at slow and fast, 5% derate | 396.89 ns and 0.184 ns | fast library corner for hold | routed layout | flow bench |
+| hg_read_noise_stretch (stretch) | at most 8 e- rms | 10.2 e- rms, missed | ss_3v0_m40c at 85 C | extracted tile | noise bench |
+| range_ratio_stretch (stretch) | within 5% of typical | 6.73%, missed (ratio 3.68 to 4.21 against 3.94 at tt) | ss_3v0_m40c | model | model bench |
+| fowler4_gain (own row) | each Fowler-4 read and their mean within 1% of plain CDS | 0.33% (0.19 to 0.33) | ff_3v6_85c | extracted tile | fowler bench |
 | tile_node_capacitance (tile) | C_0 at most 15 fF | 14.99 fF (14.96 to 14.99) | ss_3v0_m40c at 85 C and 3.0 V | extracted tile alone | tile_node bench |
 | tile_crosstalk (tile) | at most 1.5% a neighbour, ROIC side | 1.47% (1.47 to 1.47) | ff_3v6_85c at -40 C and 3.6 V | extracted tile alone | crosstalk bench |
 
-Other figures of the same runs: C_0 14.88 to 14.97 fF and C_G 5.10 to
+Other figures of the same runs: C_0 14.89 to 14.97 fF and C_G 5.10 to
 5.13 fF at 0.9 V detector bias (ramp bench, extracted tile, against budgets
-of 15 and 5.5 fF), low-gain gain 1.85 to 2.13 uV/e- (column bench, extracted
-tile), and buffer unity-gain frequency 1.26 to 1.57 MHz with a 1 V step
-settling to 0.1 mV in 1.8 to 2.2 us (loop bench, schematic). The reset
-leaves int 52.3 to 67.2 mV above vrst, so the detector sits at 0.952 to
-0.967 V of reverse bias after reset (column bench, extracted tile). The
+of 15 and 5.5 fF), low-gain gain 1.96 to 2.25 uV/e- (column bench, extracted
+tile), and buffer unity-gain frequency 1.23 to 1.53 MHz with a 1 V step
+settling to 0.1 mV in 2.7 to 3.5 us (loop bench, schematic). The reset
+leaves int 25.1 to 33.2 mV above vrst, so the detector sits at 0.925 to
+0.933 V of reverse bias after reset (column bench, extracted tile). The
 supply power includes the loads of the tile's three other columns (15 uW).
 
 The read-noise estimate at ss and 85 C (noise bench, extracted tile) splits
@@ -82,48 +84,53 @@ into these shares:
 
 | Share | e- rms | What it holds |
 |---|---|---|
-| noise_follower_flicker_e | 7.1 | the follower's 1/f noise across the 24 us CDS interval |
-| noise_buffer_e | 6.9 | the buffer's own devices, input pair and output stage with its nulling resistor, across the 5 us between the two reads |
-| noise_holds_e | 5.3 | everything else sampled on the reset hold: the column load's sink, the vbn and vbc bias lines, the row select, the reset-sample and range switches, the reset PMOS leaking at the reset pedestal and the detector's dark current |
-| noise_follower_thermal_e | 4.7 | the follower's thermal noise, sampled on the reset hold |
-| noise_select_e | 3.5 | the read path outside the buffer: the column-select switch, the bus precharge frozen before each read, the buffer's vbp bias line and the 50 ohm package resistor |
+| noise_follower_flicker_e | 6.5 | the follower's 1/f noise across the 24 us CDS interval |
+| noise_buffer_e | 5.4 | the buffer's own devices, input pair and output stage with its nulling resistor, across the 5 us between the two reads |
+| noise_holds_e | 3.9 | everything else sampled on the reset hold: the column load's sink, the vbn and vbc bias lines, the row select, the reset-sample and range switches, the reset PMOS leaking at the reset pedestal and the detector's dark current |
+| noise_follower_thermal_e | 3.3 | the follower's thermal noise, sampled on the reset hold |
+| noise_select_e | 2.4 | the read path outside the buffer: the column-select switch, the bus precharge frozen before each read, the buffer's vbp bias line and the 50 ohm package resistor |
 
-The noise bench also weights the same spectra by the instants of a Fowler
-row, in which N reset samples are each read out after the reset and N signal
-samples after integration, and the CDS is the mean of the signal reads less
-the mean of the reset reads. Pixel-side noise is weighted at the hold
-openings, read-side noise at the reads, and the bus precharge's kT/C is a new
-sample at every read. Until the sequencer takes N samples, these rows are
-laid out from its one-sample row (benches/fowler.py). At ss and 85 C:
+The estimate fell from 12.6 e- to 10.2 e- with 8 pF holds, a buffer input
+pair at twice the gm behind a 30 pF Miller capacitor, read switches of twice
+the width and a reset that releases once the column has settled. The
+stretch target of 8 e- is out of reach in plain CDS. The follower alone
+leaves 7.3 e- and its gate cannot grow within C_0, so the attempts, the best
+figure and the floor are in doc/design_notes.rst (Bias and buffer), and the
+row stands in signoff/pending.
+
+The noise bench also weights the same spectra by the instants of the
+sequencer's Fowler rows, in which N reset samples are each read out after
+the reset and N signal samples after integration, and the CDS is the mean of
+the reset reads less the mean of the signal reads. Pixel-side noise is
+weighted at the hold openings, read-side noise at the reads, and the bus
+precharge's kT/C is a new sample at every read. At ss and 85 C:
 
 | Samples a group | Read noise (e- rms) | Follower thermal | Follower 1/f | Holds | Select | Buffer |
 |---|---|---|---|---|---|---|
-| 1 (plain CDS) | 12.60 | 4.65 | 7.09 | 5.27 | 3.48 | 6.86 |
-| 4 | 7.69 | 2.33 | 5.09 | 3.55 | 1.74 | 3.48 |
-| 8 | 6.71 | 1.65 | 4.64 | 3.61 | 1.24 | 2.51 |
+| 1 (plain CDS) | 10.19 | 3.32 | 6.52 | 3.93 | 2.41 | 5.39 |
+| 4 | 6.51 | 1.66 | 4.91 | 2.57 | 1.20 | 2.73 |
+| 8 | 5.74 | 1.17 | 4.54 | 2.53 | 0.85 | 1.96 |
 
-White shares fall as 1/sqrt(N), to 35% at N = 8. The 1/f noise falls far
-less over the longer spacing, the follower's to 65% and that of the bias
-and of the buffer's input pair to about 78%, and the currents into the node
-(the reset PMOS and the range switch at the pedestal, the detector's dark
-current) grow with it. The holds share therefore stops falling between N = 4 and N = 8. The
-bench also gives what the reference current and vpre may carry, the two
+White shares fall as 1/sqrt(N). The 1/f noise falls far less over the
+longer spacing, and the currents into the node (the reset PMOS and the range
+switch at the pedestal, the detector's dark current) grow with it, so the
+holds share stops falling between N = 4 and N = 8. The model, which
+re-weights the bench's shares, agrees with both Fowler figures within 0.12%.
+The fowler bench reads a dark and a 6 ke- frame through the whole column in
+plain CDS and then in Fowler-4, and each read's gain and the mean's agree with
+plain CDS within 0.33% at the three corners.
+
+The bench also gives what the reference current and vpre may carry, the two
 ideal sources of the bench that the chip must supply:
 
 | Source | Plain CDS | Fowler-4 | Fowler-8 | White density for 1.06 e- (plain CDS) |
 |---|---|---|---|---|
-| iref (1 uA) | 7.13 e- per pA/sqrt(Hz) | 3.69 | 2.63 | 0.149 pA/sqrt(Hz) |
-| vpre (0.5 V) | 0.188 e- per nV/sqrt(Hz) | 0.094 | 0.066 | 5.65 nV/sqrt(Hz) |
+| iref (1 uA) | 6.66 e- per pA/sqrt(Hz) | 3.47 | 2.48 | 0.159 pA/sqrt(Hz) |
+| vpre (0.5 V) | 0.091 e- per nV/sqrt(Hz) | 0.046 | 0.032 | 11.6 nV/sqrt(Hz) |
 
 The 1.06 e- is half of a 1.5 e- budget for both sources, in power. The shot
 noise of 1 uA is 0.57 pA/sqrt(Hz), so the reference must be filtered, or
 made quieter than shot noise, before it reaches the column.
-
-The read noise rose from 11.6 e- on the first tile to 12.6 e-. The pads,
-the fill and the bump raise C_0 from 14.2 to 14.9 fF, and the gain that falls
-with it accounts for about half of that rise. The follower's 1/f share also
-grew, from 6.3 to 7.1 e-, and the rest of the rise has not been split by a
-run.
 
 The tile alone (`signoff/tile.toml`) is clean in the kit's DRC deck with its
 density rules, matches its schematic in LVS, and has a C_0 of 14.96 to
