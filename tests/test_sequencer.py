@@ -38,13 +38,20 @@ def test_read_interval(timing):
     assert timing.read_interval_s == pytest.approx(5e-6)
 
 
-def test_reset_releases_on_an_edge_of_its_own(timing):
-    # ticks 0 and row_ticks + 1 are idle, so the row's first and last edges count too
+def reset_releases(timing):
+    """Edges at which the pixel reset releases, and which outputs change at each
+    edge. Ticks 0 and row_ticks + 1 are idle, so the row's first and last edges
+    count too."""
     ticks = range(0, timing.row_ticks + 2)
     table = np.array([[timing.level(name, tick) for name in sequence.OUTPUTS] for tick in ticks])
     changed = table[1:] != table[:-1]
     reset = sequence.OUTPUTS.index("rst_n_pix")
     releases = [edge for edge in range(len(changed)) if changed[edge, reset] and table[edge + 1, reset]]
+    return releases, changed
+
+
+def test_reset_releases_on_an_edge_of_its_own(timing):
+    releases, changed = reset_releases(timing)
     assert releases == [7]
     assert np.count_nonzero(changed[releases[0]]) == 1
 
@@ -130,11 +137,7 @@ def test_fowler_row_hazards(fowler, reads):
     # rs falls one tick after the last signal sample, and the reset releases alone
     last_select = int(np.flatnonzero(rs)[-1]) + 1
     assert last_select == timing.hold_open_ticks("signal")[-1] + 1
-    ticks = range(0, timing.row_ticks + 2)
-    table = np.array([[timing.level(name, tick) for name in sequence.OUTPUTS] for tick in ticks])
-    changed = table[1:] != table[:-1]
-    reset = sequence.OUTPUTS.index("rst_n_pix")
-    releases = [edge for edge in range(len(changed)) if changed[edge, reset] and table[edge + 1, reset]]
+    releases, changed = reset_releases(timing)
     assert releases == [7]
     assert np.count_nonzero(changed[7]) == 1
 
