@@ -568,7 +568,12 @@ crossing (9.0 to 12.0 e-). On the tile with pads and fill and the reset
 released alone (``make crossings`` on revision 5586e55) no held row missed
 either. The read noise there is 9.8 to 13.1 e-, the most at ff, 3.0 V,
 85 C, where no row holds it, and the buffer's unity-gain frequency is
-1.04 to 1.81 MHz.
+1.04 to 1.81 MHz. With the 8 pF holds, the new buffer and the longer reset
+(``make crossings`` on revision bcc434b) no held row missed. The buffer's
+phase margin is 70.2 to 93.4 deg, its unity-gain frequency 1.01 to 1.76 MHz
+and the 1 V step settles to 0.1 mV in 2.6 to 3.4 us (loop bench). The read
+noise is 7.9 to 10.8 e-, under the 8 e- stretch target only at the two cold
+crossings with 3.6 V.
 
 
 Model

@@ -140,12 +140,13 @@ the four extremes of supply and temperature, and the crosstalk is the ROIC's
 side only, without the bumps. The margins are 0.011 fF and 0.027 points, and
 signoff/pending keeps the missing extraction guard band open with its
 attempts (doc/design_notes.rst, Pixel tile). All three planted tile faults
-are caught, and so are the three of the readout configuration.
+are caught, and so are the five of the readout configuration.
 
 The short benches were also run once at six crossings of supply,
 temperature and process (`make crossings`, outside CI), on the extracted
-tile. No row that the locked configuration holds missed there. The table is
-doc/crossings.rst.
+tile. No row that the locked configuration holds missed there. The buffer's
+phase margin is 70.2 to 93.4 deg there, its unity-gain frequency 1.01 to
+1.76 MHz and its settling 2.6 to 3.4 us. The table is doc/crossings.rst.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. The
 column and the tile are both at `SIGNOFF PASS`. The two stretch rows are
@@ -273,6 +274,21 @@ shs, colr, cols, pre, lg from bit 0).
 | model | benches/model_bench.py, decks in benches/model/ | block runs of the extracted tile (node capacitance and follower transfer), of the column through its first reset sample (reset level, timing from an Icarus run of rtl/sequencer.sv) and of the CDS stage, precharge and buffer (hold share, buffer gain), the node run again at 30 mismatch seeds and the reset run at eight, the model on them, and a dark and a 6 ke- frame through the whole column: cg_error_pct, range_ratio_dev_pct, cg_sigma_model_pct (the spread of the per-seed gain with the holds and reset level), at tt cg_sigma_to_column against model/column_spread.json, and the model's figures |
 | logic | benches/logic.py, tests/rtl/ | the Verilator testbench of the sequencer against a table of the row for each N, and the Icarus reset test: failures, reset_unknowns |
 | flow | flow/run.py, flow/ | the sequencer through the stock OpenROAD flow (ihp-sg13g2), routed and timed at the slow and fast library corners with a 5% derate: route_violations, setup_slack_ns, hold_slack_ns |
+
+Each configuration also runs its planted faults, patches in tests/faults/
+that signoff applies to a copy of the project, and each must make its row
+fail:
+
+| Fault | Configuration | Caught by |
+|---|---|---|
+| nulling_resistor_swapped: the buffer's nulling resistor with w and l swapped | readout | buffer_phase_margin |
+| second_stage_half_current: the buffer's second stage at 16 PMOS units in place of 32 | readout | buffer_phase_margin |
+| signal_sample_late: the first signal sample decoded one tick late | readout | sequencer_bench |
+| fowler_wrong_hold: the reads after the second and later signal samples select the reset hold | readout | sequencer_bench |
+| load_row_selected: a pixel of a load row selected by the active row line | readout | model_agreement |
+| well_tap_on_vdd: the PMOS well's tap and the reset source on vdd in place of vrst | tile | LVS |
+| guard_floating: the TopMetal1 guard under every pad left floating | tile | tile_node_capacitance |
+| guard_plates_to_edge: the Metal2 to Metal5 guard plates widened to the pixel's edge | tile | tile_crosstalk |
 
 The bench detector (benches/detector.spice) is a photocurrent source and a
 SPICE diode with a 1 aA saturation current and CJO 12.0 fF, VJ 1.5 V, M 0.5,
