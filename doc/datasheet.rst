@@ -246,11 +246,11 @@ The pixel reset releases at the end of tick 7 on a clock edge of its own,
 while the reset sample tracks the column, so the level left on int is set by
 the reset PMOS and not by a race of level-shifter edges. By then the column
 has settled from the hold clear, so int does not float while the column
-still rises. The tick with pre,
-colr and cols all off comes before each select, so a hold never meets vpre
-while its read settles. At the end of a read the select opens on the edge
-that closes pre, which does no harm because that hold is not read again
-before the next clear. lg is low when no row runs. The tick counts are set
+still rises. The tick with pre, colr and cols all off comes before each
+select, so a hold never meets vpre while its read settles. At the end of a
+read the select opens on the edge that closes pre, which does no harm
+because that hold is not read again before the next clear or, in Fowler-N,
+before its next sample. lg is low when no row runs. The tick counts are set
 in rtl/sequencer.sv, and the plot above comes from a short Icarus run of it.
 
 The reset leaves int a little above vrst, by the charge that the reset PMOS

@@ -232,16 +232,17 @@ The pixel reset releases at the end of tick 7, on a clock edge that no other
 output shares, so the level it leaves on int is set by the reset PMOS alone
 and not by the order in which two level shifters switch. By then the column
 has settled from the hold clear onto the 8 pF reset hold. The reset hold
-opens at the end of tick 10 and the signal hold at the end of tick 58, so the
-CDS interval is 24 us. These counts are set in rtl/sequencer.sv, and the
+opens at the end of tick 10 and the signal hold at the end of tick 58, so
+the CDS interval is 24 us. These counts are set in rtl/sequencer.sv, and the
 model bench and the datasheet's timing plot read them from a short Icarus
 run of it (benches/sequence.py). The output is read at the last tick of each
 read step, and CDS is the reset level minus the signal level. The tick with
 pre, colr and cols all off comes before each select, so a hold never meets
 vpre while its read settles. At the end of a read the select opens on the
 edge that closes pre, which does no harm because that hold is not read again
-before the next clear. The clear in tick 2 makes each sample start from the
-same hold level (see doc/design_notes.rst).
+before the next clear or, in Fowler-N, before its next sample. The clear in
+tick 2 makes each sample start from the same hold level (see
+doc/design_notes.rst).
 
 The two reads pins choose Fowler-N sampling, with N = 1 << reads (1, 2, 4
 or 8) samples and reads of each hold in a row, and are latched with range
