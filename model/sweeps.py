@@ -250,7 +250,9 @@ def write_table(results, sweep, run, noise_run, path):
     lines += ["", f"High-gain read noise in e- rms against samples a group (N) and integration time, from the "
               f"noise bench's shares by device ({noise_run}), each split into its white, 1/f and node-current "
               f"parts and re-weighted for the sampling instants of the row. It is an estimate from .noise plus "
-              f"sampled kT/C. Rows of N > 1 are laid out from the sequencer's one-sample row.", ""]
+              f"sampled kT/C. Rows of N > 1 are laid out from the sequencer's one-sample row "
+              f"for each integration time, and at 40 integration ticks they sample at the instants of the "
+              f"sequencer's own Fowler rows.", ""]
     rows = [[integration_label(integration), *(f"{value:.2f}" for value in totals), f"{currents:.2f}", f"{dark:.2f}"]
             for integration, totals, currents, dark in sweep]
     lines += table(rows, ["Integration", *(f"N = {reads}" for reads in FOWLER_READS), "Node currents, N = 1",
