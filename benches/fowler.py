@@ -27,37 +27,26 @@ class Instants:
         return 1e6 * (np.mean(signal) - np.mean(reset))
 
 
-def runs(levels):
-    """(first, last) tick of every run of high levels, ticks counted from 1."""
-    padded = np.concatenate([[False], np.asarray(levels, dtype=bool), [False]])
-    edges = np.flatnonzero(np.diff(padded.astype(int)))
-    return [(int(start) + 1, int(stop)) for start, stop in zip(edges[::2], edges[1::2])]
-
-
 def row_instants(timing):
     """Hold openings (ends of the shr and shs runs), reads (last tick of each colr
-    and cols run after the first reset sample) and bus precharges (end of the pre
+    and cols read, the clear's pulses left out) and bus precharges (end of the pre
     run before each read)."""
     for name in ("shr", "shs", "colr", "cols", "pre"):
         if timing.idle[name]:
             raise SequenceError(f"{name} idles high")
-    reset_holds = [last for _, last in runs(timing.levels["shr"])]
-    signal_holds = [last for _, last in runs(timing.levels["shs"])]
-    if not reset_holds or len(reset_holds) != len(signal_holds):
+    reset_holds, signal_holds = timing.hold_open_ticks("reset"), timing.hold_open_ticks("signal")
+    if len(reset_holds) != len(signal_holds):
         raise SequenceError(f"{len(reset_holds)} reset and {len(signal_holds)} signal samples")
 
-    # colr and cols also close in the hold clear, before the first reset sample
-    precharges = runs(timing.levels["pre"])
+    precharges = timing.runs("pre")
     groups = []
-    for name in ("colr", "cols"):
-        reads = [(first, last) for first, last in runs(timing.levels[name]) if first > reset_holds[0]]
-        if len(reads) != len(reset_holds):
-            raise SequenceError(f"{len(reads)} {name} reads for {len(reset_holds)} samples")
+    for hold in ("reset", "signal"):
+        reads = timing.read_runs(hold)
         before = []
         for first, _ in reads:
             earlier = [last for _, last in precharges if last < first]
             if not earlier:
-                raise SequenceError(f"a {name} read has no precharge before it")
+                raise SequenceError(f"a read of the {hold} hold has no precharge before it")
             before.append(earlier[-1])
         groups.append(([last for _, last in reads], before))
     (reset_reads, reset_pre), (signal_reads, signal_pre) = groups
@@ -84,12 +73,13 @@ def fowler_row(timing, reads, integration_s=None):
     if reads < 1:
         raise SequenceError(f"{reads} samples a group")
     levels = timing.levels
-    shr = runs(levels["shr"])
-    shs = runs(levels["shs"])
+    shr = timing.runs("shr")
+    shs = timing.runs("shs")
     if len(shr) != 1 or len(shs) != 1:
         raise SequenceError("the row to extend must hold one reset and one signal sample")
     reset_end, signal_start, signal_end = shr[0][1], shs[0][0], shs[0][1]
-    read_ticks = runs(levels["colr"])[-1][1] - runs(levels["colr"])[-1][0] + 1
+    read_first, read_last = timing.runs("colr")[-1]
+    read_ticks = read_last - read_first + 1
 
     def ticks(first, last):
         return {name: values[first - 1:last].copy() for name, values in levels.items()}

@@ -110,10 +110,14 @@ class RowTiming:
         samples, _ = self._paired_runs(hold)
         return tuple(last for _, last in samples)
 
+    def read_runs(self, hold):
+        """First and last tick of each read of a hold, in order."""
+        _, reads = self._paired_runs(hold)
+        return reads
+
     def read_end_ticks(self, hold):
         """Last tick of each read of a hold, in order."""
-        _, reads = self._paired_runs(hold)
-        return tuple(last for _, last in reads)
+        return tuple(last for _, last in self.read_runs(hold))
 
     def hold_opens_s(self, hold):
         """Instants at which each sample of a hold ends, from the start of the row."""
