@@ -41,7 +41,7 @@ module sequencer #(
     typedef logic [4:0]            slot_t;
 
     // Last tick of each step in a row of N = 1. The reset sample begins after the
-    // clear and overlaps the last reset tick.
+    // clear and overlaps the reset from tick 3 to its release at the end of tick 7.
     localparam tick_t CLEAR         = 2;
     localparam tick_t RESET_END     = 7;
     localparam tick_t SHR_END       = tick_t'(RESET_HOLD_OPENS);
