@@ -338,11 +338,9 @@ class Bench:
         self.read_kinds = split(self.read_freq, read, {
             "buffer_input": [BUFFER], "buffer_output": list(BUFFER_OUTPUT), "vbp": [".xbias."],
             "package": ["rread_package"], "switch": None})
-        buffer_input = group_psd(read, BUFFER) - sum(group_psd(read, key) for key in BUFFER_OUTPUT)
-        self.read = {"buffer_input": buffer_input, "buffer_output": group_psd(read, BUFFER) - buffer_input,
-                     "select_switch": sum(self.read_kinds["switch"].values()),
-                     "select_vbp": sum(self.read_kinds["vbp"].values()),
-                     "select_package": sum(self.read_kinds["package"].values())}
+        self.read = {name: sum(self.read_kinds[group].values()) for name, group in (
+            ("buffer_input", "buffer_input"), ("buffer_output", "buffer_output"), ("select_switch", "switch"),
+            ("select_vbp", "vbp"), ("select_package", "package"))}
 
         # the bus precharge frozen before each read, at the pad
         self.precharge_v = frozen_rms(precharge_freq, total_psd(precharge)) * (1 - self.share) * self.buffer_gain
