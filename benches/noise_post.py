@@ -414,11 +414,6 @@ def supply_paths(bench, transfer, instants):
              instants.reset_precharges, instants.signal_precharges)]
 
 
-def side_instants(instants):
-    return noise_model.SideInstants(instants.reset_holds, instants.signal_holds,
-                                    instants.reset_reads, instants.signal_reads)
-
-
 def report_fowler(bench, timing):
     """Fowler-N figures, each with its shares and parts, and the instants used.
     Returns the instants and total of each N."""
@@ -451,9 +446,9 @@ def report_model(bench, timing, plain, fowler):
     for name, value in kinds.items():
         report.figure(name, value)
     parts = noise_model.parts_from_figures(kinds | {"select_precharge_e": plain["select_precharge"]})
-    one = side_instants(row_instants(timing))
+    one = noise_model.SideInstants.of(row_instants(timing))
     for reads, (instants, bench_total) in fowler.items():
-        model_total = noise_model.read_noise_at(parts, one, side_instants(instants))
+        model_total = noise_model.read_noise_at(parts, one, noise_model.SideInstants.of(instants))
         report.figure(f"model_fowler{reads}_e", model_total)
         report.figure(f"model_fowler{reads}_agreement_pct", 100 * (model_total - bench_total) / bench_total)
 

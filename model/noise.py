@@ -49,6 +49,11 @@ class SideInstants:
             return self.reset_reads, self.signal_reads
         raise NoiseModelError(f"no side {side}")
 
+    @classmethod
+    def of(cls, instants):
+        """The hold and read instants of a row's instants (benches.fowler.Instants)."""
+        return cls(instants.reset_holds, instants.signal_holds, instants.reset_reads, instants.signal_reads)
+
 
 def total_e(shares_e):
     """Quadrature sum of the shares."""

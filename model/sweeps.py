@@ -104,21 +104,17 @@ def read_noise_sweep(figures, timing):
         raise SweepError(f"noise bench: {error}") from None
     if "holds_dark_e" not in figures:
         raise SweepError("noise bench: no holds_dark_e")
-    plain = sides(row_instants(timing))
+    plain = noise.SideInstants.of(row_instants(timing))
     currents = [noise.Part(part.name, part.side, 0, 0, 0, part.integrating_e) for part in parts]
     dark = [noise.Part("dark", "hold", 0, 0, 0, figures["holds_dark_e"])]
     table = []
     for integration in INTEGRATION_S:
-        totals = [noise.read_noise_at(parts, plain, sides(row_instants(fowler_row(timing, reads, integration))))
-                  for reads in FOWLER_READS]
-        one = sides(row_instants(fowler_row(timing, 1, integration)))
-        table.append((integration, totals, noise.read_noise_at(currents, plain, one),
-                      noise.read_noise_at(dark, plain, one)))
+        rows = {reads: noise.SideInstants.of(row_instants(fowler_row(timing, reads, integration)))
+                for reads in FOWLER_READS}
+        totals = [noise.read_noise_at(parts, plain, rows[reads]) for reads in FOWLER_READS]
+        table.append((integration, totals, noise.read_noise_at(currents, plain, rows[1]),
+                      noise.read_noise_at(dark, plain, rows[1])))
     return table
-
-
-def sides(instants):
-    return noise.SideInstants(instants.reset_holds, instants.signal_holds, instants.reset_reads, instants.signal_reads)
 
 
 def linearity(corner, range_):
