@@ -62,7 +62,7 @@ def test_modes_table_from_the_rtl_and_the_noise_bench(monkeypatch):
     figures = {"read_noise_e": 10.2, "read_noise_fowler4_e": 6.5, "read_noise_fowler8_e": 5.7}
     monkeypatch.setattr(sweeps, "noise_figures", lambda run: ("ss_3v0_m40c_temp_85.0", figures))
     monkeypatch.setattr(sweeps, "read_noise_sweep", lambda found, timing: [(24e-6, [10.1, 8.0, 6.4, 5.6], 1.2, 0.5)])
-    lines = datasheet.modes("run")
+    lines = datasheet.modes(datasheet.mode_noise("run"))
     rows = [line.split() for line in lines if line[:1].isdigit()]
     assert [row[:5] for row in rows] == [["0", "1", "78", "39", "100.0"], ["1", "2", "114", "57", "50.0"],
                                         ["2", "4", "186", "93", "25.0"], ["3", "8", "330", "165", "12.5"]]
@@ -71,4 +71,4 @@ def test_modes_table_from_the_rtl_and_the_noise_bench(monkeypatch):
 
     del figures["read_noise_fowler8_e"]
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.modes("run")
+        datasheet.modes(datasheet.mode_noise("run"))
