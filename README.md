@@ -339,7 +339,7 @@ with numpy, scipy, pytest and matplotlib, and make.
 | `make tile-png` | writes doc/pixel_tile.png from the GDS |
 | `make column` | runs the whole column at typical and writes doc/column_frames.png |
 | `make column-spread` | runs the column bench's 30 mismatch samples at tt and fits the high-gain gain against the reset pedestal (about 12 minutes on 8 cores, outside CI) |
-| `make crossings` | runs the short benches at the six crossings and writes doc/crossings.rst (about 14 minutes on 3 cores, outside CI) |
+| `make crossings` | runs the short benches at the six crossings and writes doc/crossings.rst (6.9 minutes on 3 cores on revision bcc434b, outside CI) |
 | `make logic` | the sequencer's testbench and reset test alone |
 | `make flow` | the sequencer through the stock flow alone, under build/flow |
 | `make model` | the model's table, photon transfer and linearity (doc/generated/model.rst, doc/photon_transfer.png, doc/linearity.png) from the model bench's parameters of the last whole run |
