@@ -3,25 +3,29 @@ Whole readout column with its sequencer: six frames in both ranges at 100 kHz in
 .include spice/column.spice
 .include benches/detector.spice
 
+* Levels that the chip supplies. The interface sweeps set them with signoff's
+* --at, and a later .param wins.
+.param vrst_level=2.6 vpre_level=0.5 common_level=1.7 iref_current=1u load_cap=20p
+
 * supplies and references, ramped up in 2 us from zero
 * The run starts from that power-up instead of an operating point, because at
 * the low gmin that the integration node needs the operating point has no
 * solution for the nodes that float behind open switches.
 Vvdd vdd 0 pwl(0 0 2u {vdd})
 Vvddd vddd 0 pwl(0 0 2u {vddd})
-Vvrst vrst_src 0 pwl(0 0 2u 2.6)
+Vvrst vrst_src 0 pwl(0 0 2u {vrst_level})
 Rvrst vrst_src vrst 100
 Cvrst vrst 0 10p
-Vvpre vpre_src 0 pwl(0 0 2u 0.5)
+Vvpre vpre_src 0 pwl(0 0 2u {vpre_level})
 Rvpre vpre_src vpre 100
 Cvpre vpre 0 10p
 * reference current from vdd, with 100 Mohm and 1 pF of source impedance
-Iref vdd iref 1u
+Iref vdd iref {iref_current}
 Rref vdd iref 100meg
 Cref vdd iref 1p
 
 * detector on pixel 0, 0.9 V below the reset rail
-Vvcom com_src 0 pwl(0 0 2u 1.7)
+Vvcom com_src 0 pwl(0 0 2u {common_level})
 Rvcom com_src com 100
 Ccom com 0 10p
 Xdet det com phot detector
@@ -77,11 +81,11 @@ Rpre pre_dac pre_in 1k
 Rlg lg_dac lg_in 1k
 
 Xcolumn pad det vrst vpre iref vdd vddd 0
-+ rs_in rst_in shr_in shs_in colr_in cols_in pre_in lg_in column
++ rs_in rst_in shr_in shs_in colr_in cols_in pre_in lg_in col column
 
 * package, board and the 20 pF off-chip load
 Rpackage pad out 50
-Cload out 0 20p
+Cload out 0 {load_cap}
 
 * KLU takes the same steps as the default solver, in 5% less time on the typical
 * run (column bench, tt_3v3_27c, extracted tile)

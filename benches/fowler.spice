@@ -68,7 +68,7 @@ Rpre pre_dac pre_in 1k
 Rlg lg_dac lg_in 1k
 
 Xcolumn pad det vrst vpre iref vdd vddd 0
-+ rs_in rst_in shr_in shs_in colr_in cols_in pre_in lg_in column
++ rs_in rst_in shr_in shs_in colr_in cols_in pre_in lg_in col column
 
 * package, board and the 20 pF off-chip load
 Rpackage pad out 50

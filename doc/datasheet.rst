@@ -79,6 +79,9 @@ The column (``spice/column.spice``, subcircuit ``column``):
    * - rs_in, rst_in, shr_in, shs_in, colr_in, cols_in, pre_in, lg_in
      - input
      - sequencer outputs at vddd (rs, rst_n_pix, shr, shs, colr, cols, pre, lg), each through a kit buffer and a level shifter
+   * - col
+     - analog
+     - the column line, where an array's rows beyond the 16 of the subcircuit join; open in the benches
 
 The sequencer (``rtl/sequencer.sv``, module ``sequencer``, parameter
 ``INTEGRATE_TICKS`` = 40):

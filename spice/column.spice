@@ -1,6 +1,6 @@
 * Readout column: 16 pixels, load, CDS, bus precharge, buffer, bias and level shifters
 .subckt column out det vrst vpre iref vdd vddd vss
-+ rs_in rst_in shr_in shs_in colr_in cols_in pre_in lg_in
++ rs_in rst_in shr_in shs_in colr_in cols_in pre_in lg_in col
 
 * logic interface, one kit buffer and one level shifter a line
 xbuf_rs   rs_logic   rs_in   vddd vss sg13g2_buf_1
@@ -20,6 +20,9 @@ xls_colr colr_logic colr colr_n vddd vdd vss level_shifter
 xls_cols cols_logic cols cols_n vddd vdd vss level_shifter
 xls_pre  pre_logic  pre  pre_n  vddd vdd vss level_shifter
 xls_lg   lg_logic   lg   lg_n   vddd vdd vss level_shifter
+
+* The col pin is the column line itself. An array's further rows join it there,
+* and the benches leave it open.
 
 * row lines across the 16 pixels
 * Only row 1 is read. The other rows sit deselected and held in reset,

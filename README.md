@@ -203,7 +203,7 @@ tile's other three columns get their own loads. The schematic pixels of rows
 | Output buffer | spice/buffer.spice | inp inn out vbp vdd vss |
 | Bias | spice/bias.spice | iref vbn vbc vbp vdd vss |
 | Level shifter | spice/level_shifter.spice | in out out_n vddd vdd vss |
-| Column | spice/column.spice | out det vrst vpre iref vdd vddd vss, then rs_in rst_in shr_in shs_in colr_in cols_in pre_in lg_in at 1.2 V |
+| Column | spice/column.spice | out det vrst vpre iref vdd vddd vss, then rs_in rst_in shr_in shs_in colr_in cols_in pre_in lg_in at 1.2 V, then col |
 | Sequencer | rtl/sequencer.sv | clk rst_n start range reads[1:0]; rs rst_n_pix shr shs colr cols pre lg |
 
 The column holds 16 pixels with row 1 active and the other rows deselected
