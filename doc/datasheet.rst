@@ -83,6 +83,47 @@ The column (``spice/column.spice``, subcircuit ``column``):
      - analog
      - the column line, where an array's rows beyond the 16 of the subcircuit join; open in the benches
 
+The pixel tile (``spice/pixel_tile.spice``, subcircuit ``pixel_tile``,
+drawn by ``layout/pixel_tile.py``), 4 by 4 pixels at 15 um:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 50
+
+   * - Pin
+     - Direction
+     - Use
+   * - int00 to int33
+     - analog
+     - bump pad of the pixel in row r and column c (int<r><c>)
+   * - col0 to col3
+     - analog
+     - column lines, one a column
+   * - rs0 to rs3
+     - input
+     - row select at vdd, one a row
+   * - rst_n0 to rst_n3
+     - input
+     - pixel reset at vdd, active low, one a row
+   * - lg_n
+     - input
+     - range switch at vdd, active low, shared by the tile
+   * - vrst
+     - supply
+     - reset rail and the PMOS well
+   * - vdd
+     - supply
+     - analog supply
+   * - vss
+     - supply
+     - ground
+
+xschem symbols of both subcircuits are in ``xschem/`` (``column.sym`` and
+``pixel_tile.sym``), with the pins above in the order of the subcircuits.
+Each symbol includes its own SPICE file when it is netlisted, so a chip
+schematic must also include the block files that the column instantiates
+(``spice/*.spice``) and the kit's models.
+
 The sequencer (``rtl/sequencer.sv``, module ``sequencer``, parameter
 ``INTEGRATE_TICKS`` = 40):
 
