@@ -72,3 +72,11 @@ def test_modes_table_from_the_rtl_and_the_noise_bench(monkeypatch):
     del figures["read_noise_fowler8_e"]
     with pytest.raises(datasheet.DatasheetError):
         datasheet.modes(datasheet.mode_noise("run"))
+
+
+def test_committed_datasheet_is_its_source_assembled():
+    assert datasheet.DATASHEET.read_text() == datasheet.assemble()
+
+
+def test_assembled_datasheet_holds_no_include():
+    assert ".. include::" not in datasheet.assemble()
