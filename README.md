@@ -70,6 +70,26 @@ Pixel tile), and the two stretch rows, which are missed.
 | tile_node_capacitance (tile) | C_0 at most 15 fF | 14.99 fF (14.96 to 14.99) | ss_3v0_m40c at 85 C and 3.0 V | extracted tile alone | tile_node bench |
 | tile_crosstalk (tile) | at most 1.5% a neighbour, ROIC side | 1.47% (1.47 to 1.47) | ff_3v6_85c at -40 C and 3.6 V | extracted tile alone | crosstalk bench |
 
+The pattern error of the two function rows is the column bench's measure of
+a correct read. Each range's CDS values are fitted with a line through its
+dark frame, and the worst distance of a frame from that line is taken as a
+percentage of the range's largest reading. It is 100% when a gain is not
+positive or the ratio of the two gains is far from the designed one, so a
+range switch that never closes cannot pass.
+
+A place such as "ss_3v0_m40c at 85 C" is a corner with one of its conditions
+moved by the row: ss_3v0_m40c is the slow process at 3.0 V and -40 C, and the
+read-noise row runs it at 85 C instead. Likewise "ff_3v6_85c at 3.0 V" is the
+fast process at 85 C with the supply at 3.0 V in place of 3.6 V, as the full
+well row asks for 3.0 V.
+
+While designing, `signoff sim` prints "met on the schematic" for a row whose
+bench holds any block as a schematic, and its last line names those blocks
+("Schematic of sg13g2_buf_1, level_shifter, ..."). The pixel tile is never
+among them, because signoff extracts it from the GDS in the same run, so
+such a row is met with the extracted tile beside schematic blocks, as the
+From column above says.
+
 Other figures of the same runs: C_0 14.89 to 14.97 fF and C_G 5.10 to
 5.13 fF at 0.9 V detector bias (ramp bench, extracted tile, against budgets
 of 15 and 5.5 fF), low-gain gain 1.96 to 2.25 uV/e- (column bench, extracted
@@ -337,19 +357,22 @@ with numpy, scipy, pytest and matplotlib, and make.
 |---|---|
 | `make gds` | draws the pixel tile into build/gds/pixel_tile.gds (part of every build) |
 | `make tile-png` | writes doc/pixel_tile.png from the GDS |
-| `make column` | runs the whole column at typical and writes doc/column_frames.png |
+| `make column` | runs the column bench at typical and plots its six frames into build/column_frames.png (about 2.5 minutes; signoff prints its figures and rows only when the run ends) |
 | `make column-spread` | runs the column bench's 30 mismatch samples at tt and fits the high-gain gain against the reset pedestal (about 12 minutes on 8 cores, outside CI) |
 | `make crossings` | runs the short benches at the six crossings and writes doc/crossings.rst (6.9 minutes on 3 cores on revision bcc434b, outside CI) |
 | `make logic` | the sequencer's testbench and reset test alone |
 | `make flow` | the sequencer through the stock flow alone, under build/flow |
 | `make model` | the model's table, photon transfer and linearity (doc/generated/model.rst, doc/photon_transfer.png, doc/linearity.png) from the model bench's parameters of the last whole run |
-| `make datasheet` | `make model`, then the datasheet's tables and plots (doc/generated/, doc/noise_shares.png, doc/row_timing.png, doc/read_noise_modes.png, doc/column_frames.png, doc/pixel_tile.png) from the last whole runs |
+| `make datasheet` | `make model`, then the datasheet's tables and plots (doc/generated/, doc/noise_shares.png, doc/row_timing.png, doc/read_noise_modes.png, doc/column_frames.png, doc/pixel_tile.png) from the last whole runs, and doc/datasheet.rst assembled from doc/datasheet_source.rst with every table written in (under a minute) |
 | `make column-spread-reference` | runs the column bench's 30 mismatch samples at tt on the committed design and writes model/column_spread.json, the column's gain sigma that the model bench compares its own with (about 12 minutes on 8 cores, `JOBS=N` for fewer) |
 | `make model-reference` | reruns the model bench at typical and writes model/typical.json, the range ratio that the stretch row holds the other corners to |
-| `make test` | what CI runs: builds the sequencer and the tile, runs pytest, then `signoff run` on every configuration in signoff/ |
+| `make pytest` | the Python and view tests alone (tests/, about a minute) |
+| `make test` | what CI runs: builds the sequencer and the tile, runs pytest, then `signoff run` on every configuration in signoff/ (about 25 minutes on 8 cores; pytest prints its dots, then the open items, then signoff prints one line for each group of checks as it ends, the spec and faults groups after about 15 and 10 minutes) |
 | `signoff sim signoff/readout.toml BENCH --corner tt_3v3_27c` | one bench at one corner while designing |
 
 ![Column output over the six frames](doc/column_frames.png)
 
 The plot is written by `readout/plot.py` from the column bench's record at
-tt_3v3_27c (extracted tile), in `make column` or from a whole run's record.
+tt_3v3_27c (extracted tile) of the last whole run, by `make datasheet`. Dots
+mark where the output is read, 50 ns before each select opens, and the
+middle panel shows the three high-gain frames on a millivolt scale.
