@@ -114,6 +114,14 @@ model: deps
 model-reference: build deps
 	$(PYTHON) -m model.reference
 
+# Parameters of the behavioural column model (model/column.sv) from the model bench at the
+# three corners and the noise bench of the last whole run, and the records they come from,
+# trimmed, for the test that writes the file again
+.PHONY: behavioural-parameters
+behavioural-parameters: deps
+	rm -rf tests/cases/behavioural_run
+	$(PYTHON) -m model.export_sv build/signoff/readout model/column_parameters.svh --records tests/cases/behavioural_run
+
 datasheet: model tile-png
 	$(PYTHON) -m doc.datasheet build/signoff/readout build/signoff/tile
 	$(PYTHON) -m readout.plot build/signoff/readout/spec/column/tt_3v3_27c/column.txt doc/column_frames.png
