@@ -17,7 +17,9 @@ behavioural-parameters`` writes the file again from the last whole run in
 compares. The committed file comes from the model and noise benches of the run
 ``signoff sim signoff/readout.toml model noise -j 3 --samples 0 --out
 build/signoff/readout.behave``, made on revision 959d40a with the extracted tile
-and the schematics of the other blocks.
+and the schematics of the other blocks. The behavioural bench compares the committed
+file with the column as it stands, so after a change of the design a whole run and
+``make behavioural-parameters`` bring the file up to date.
 
 What the model holds
 --------------------
@@ -213,7 +215,7 @@ at tt with ``SEED`` 1 the model's CDS spread is 84.0 uV rms, and over 150 frames
 N = 4 it is 52.8 uV rms (model alone, Icarus, ``tests/test_behavioural.py``).
 
 Against the transistor column, the behavioural bench (``signoff sim
-signoff/readout.toml behavioural --corner tt_3v3_27c`` on revision 14a8b02,
+signoff/readout.toml behavioural --corner tt_3v3_27c`` on revision 1d6854a,
 extracted tile) runs the column bench's own deck and the model on the same pattern.
 CDS in mV, the model without noise:
 

@@ -67,6 +67,7 @@ Pixel tile), and the two stretch rows, which are missed.
 | hg_read_noise_stretch (stretch) | at most 8 e- rms | 10.2 e- rms, missed | ss_3v0_m40c at 85 C | extracted tile | noise bench |
 | range_ratio_stretch (stretch) | within 5% of typical | 6.73%, missed (ratio 3.68 to 4.21 against 3.94 at tt) | ss_3v0_m40c | model | model bench |
 | fowler4_gain (own row) | each Fowler-4 read and their mean within 1% of plain CDS | 0.33% (0.19 to 0.33) | ff_3v6_85c | extracted tile | fowler bench |
+| behavioural_agreement (own row) | behavioural model's CDS within 1% of the column's, each range | 0.65% (0.39% in low gain) | tt_3v3_27c | model/column.sv against the extracted tile in the column | behavioural bench |
 | tile_node_capacitance (tile) | C_0 at most 15 fF | 14.99 fF (14.96 to 14.99) | ss_3v0_m40c at 85 C and 3.0 V | extracted tile alone | tile_node bench |
 | tile_crosstalk (tile) | at most 1.5% a neighbour, ROIC side | 1.47% (1.47 to 1.47) | ff_3v6_85c at -40 C and 3.6 V | extracted tile alone | crosstalk bench |
 
@@ -273,6 +274,7 @@ shs, colr, cols, pre, lg from bit 0).
 | tile_node | benches/tile_node.spice | the extracted tile alone (signoff/tile.toml), with the bench detector on every pixel and rows 0, 2 and 3 in reset: c0_ff and cg_ff of pixel (1,1) from a charge step, the largest of the corner and the four extremes of supply and temperature, and follower_gain at the corner |
 | crosstalk | benches/crosstalk.spice | the extracted tile alone (signoff/tile.toml), with the bench detector on every pixel: a 10 ke- step on pixel (1,1) read on its four nearest neighbours, each with its own row selected, as a percentage of the step, at the corner and the four extremes of supply and temperature (neighbour_max_pct, the largest magnitude, and each neighbour of that run) |
 | model | benches/model_bench.py, decks in benches/model/ | block runs of the extracted tile (node capacitance and follower transfer), of the column through its first reset sample (reset level, timing from an Icarus run of rtl/sequencer.sv) and of the CDS stage, precharge and buffer (hold share, buffer gain), the node run again at 30 mismatch seeds and the reset run at eight, the model on them, and a dark and a 6 ke- frame through the whole column: cg_error_pct, range_ratio_dev_pct, cg_sigma_model_pct (the spread of the per-seed gain with the holds and reset level), at tt cg_sigma_to_column against model/column_spread.json, and the model's figures |
+| behavioural | benches/behavioural.py, benches/behavioural/tb_column.sv | benches/column.spice itself, and an Icarus testbench of rtl/sequencer.sv and the behavioural model model/column.sv on the clock, reset, start, range, reads and photocurrent of the same deck: each frame's CDS of both (cds_high_6ke_model_mv and so on) and cds_difference_pct, the largest difference over the frames of a range as a percentage of that range's largest transistor reading, the larger of the two ranges (doc/integrating/behavioural_model.rst) |
 | logic | benches/logic.py, tests/rtl/ | the Verilator testbench of the sequencer against a table of the row for each N, and the Icarus reset test: failures, reset_unknowns |
 | flow | flow/run.py, flow/ | the sequencer through the stock OpenROAD flow (ihp-sg13g2), routed and timed at the slow and fast library corners with a 5% derate: route_violations, setup_slack_ns, hold_slack_ns |
 
@@ -287,6 +289,7 @@ fail:
 | signal_sample_late: the first signal sample decoded one tick late | readout | sequencer_bench |
 | fowler_wrong_hold: the reads after the second and later signal samples select the reset hold | readout | sequencer_bench |
 | load_row_selected: a pixel of a load row selected by the active row line | readout | model_agreement |
+| behavioural_range_swapped: both hold samples of the behavioural model look up the other range's table | readout | behavioural_agreement |
 | well_tap_on_vdd: the PMOS well's tap and the reset source on vdd in place of vrst | tile | LVS |
 | guard_floating: the TopMetal1 guard under every pad left floating | tile | tile_node_capacitance |
 | guard_plates_to_edge: the Metal2 to Metal5 guard plates widened to the pixel's edge | tile | tile_crosstalk |
@@ -345,6 +348,7 @@ with numpy, scipy, pytest and matplotlib, and make.
 | `make model` | the model's table, photon transfer and linearity (doc/generated/model.rst, doc/photon_transfer.png, doc/linearity.png) from the model bench's parameters of the last whole run |
 | `make datasheet` | `make model`, then the datasheet's tables and plots (doc/generated/, doc/noise_shares.png, doc/row_timing.png, doc/read_noise_modes.png, doc/column_frames.png, doc/pixel_tile.png) from the last whole runs |
 | `make column-spread-reference` | runs the column bench's 30 mismatch samples at tt on the committed design and writes model/column_spread.json, the column's gain sigma that the model bench compares its own with (about 12 minutes on 8 cores, `JOBS=N` for fewer) |
+| `make behavioural-parameters` | writes model/column_parameters.svh, the behavioural model's tables and figures at the three corners, from the model and noise benches of the last whole run, and the trimmed records it read to tests/cases/behavioural_run |
 | `make model-reference` | reruns the model bench at typical and writes model/typical.json, the range ratio that the stretch row holds the other corners to |
 | `make test` | what CI runs: builds the sequencer and the tile, runs pytest, then `signoff run` on every configuration in signoff/ |
 | `signoff sim signoff/readout.toml BENCH --corner tt_3v3_27c` | one bench at one corner while designing |
