@@ -37,7 +37,7 @@
 //
 // valid is low while a supply or reference lies outside the span in which the model's
 // parameters hold (see the checks below); the model then still drives out as if it did,
-// and warns once at each fall of valid.
+// and warns at each fall of valid and when valid is still low 1 ps after time 0.
 module column #(
     parameter string CORNER = "tt_3v3_27c",
     parameter int    SEED   = 1,
