@@ -1,15 +1,4 @@
-"""Behavioural bench: the behavioural column model (model/column.sv) against the
-transistor column, both run by the sequencer on the column bench's own pattern.
-
-The transistor run is benches/column.spice itself, in the run folder with the
-corner's header and netlists. The behavioural run is an Icarus testbench of
-rtl/sequencer.sv and model/column.sv, whose clock, reset, start, range, reads and
-photocurrent come from the same deck's sources. Both CDS sets are read as the
-column bench reads its own, and the figure is the largest difference over the
-frames of a range as a percentage of that range's largest transistor reading,
-the larger of the two ranges. The model runs without its noise, as the
-transient of the transistors has none.
-"""
+"""Behavioural model against the transistor column, on the column bench's own deck and pattern."""
 
 import os
 import re

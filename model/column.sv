@@ -1,43 +1,12 @@
 `timescale 1ns / 1ps
 
 // Behavioural model of the readout column (spice/column.spice) for chip-level simulation.
-//
-// The model takes the logic lines that rtl/sequencer.sv drives and the charge that the
-// detector delivers, and drives the output level that the column's buffer gives at each
-// read. It holds, at the corner that CORNER names:
-//   - the CDS against charge of each range as a table from the Python model, so the
-//     conversion gain, the debiasing nonlinearity and the full-well clamp of the
-//     detector's forward current come from one curve;
-//   - the dark offset of the CDS;
-//   - Fowler-N reads: each falling edge of shr or shs samples the node onto its hold,
-//     each colr or cols read drives the level of the last sample of its hold, and N
-//     follows from the sequencer's lines;
-//   - a seeded white read noise on the signal-side samples (see below).
-// It holds no settling, no supply or reference sensitivity beyond the range checks on
-// valid, and no timing of its own: every level changes on the edge of a logic line.
-//
-// Charge: charge_e is the detector's photo-electrons counted from any fixed instant, and
-// it may only grow. The node collects what arrives between the release of the pixel
-// reset (rising rst_n_pix) and each hold sample.
-//
-// Output levels: a read of a hold gives
-//     buffer_gain * (share * column_v + (1 - share) * vpre) - cds(charge)
-// on the reset side, and the same less the dark offset and the noise on the signal side,
-// so a read's CDS is cds(signal charge) - cds(reset charge) + offset + noise. A precharge
-// (pre high) drives buffer_gain * vpre, and the hold clear at the start of a row (pre,
-// colr and cols together) leaves both holds at that level.
-//
-// Noise: with NOISE set, each signal-side sample gets a normal draw of
-// sigma(N) * sqrt(N) volts, where N is the number of reset samples of the row and
-// sigma(N) is the Python model's read noise of a Fowler-N CDS, in volts at the output.
-// The mean of the N signal reads less the mean of the N reset reads then has sigma(N).
-// The draws come from $dist_normal with the state seeded by SEED, so a run repeats
-// exactly. The reset-side samples carry none, as the noise of both sides is lumped on
-// one.
-//
-// valid is low while a supply or reference lies outside the span in which the model's
-// parameters hold (see the checks below); the model then still drives out as if it did,
-// and warns at each fall of valid and when valid is still low 1 ps after time 0.
+// It takes the sequencer's logic lines and the detector's charge, and drives at each read the
+// level that the column's buffer gives, from one table of CDS against charge a range (gain,
+// debiasing and full-well clamp), the dark offset and a seeded read noise of the corner that
+// CORNER names. Each fall of shr or shs samples the node onto its hold and each colr or cols
+// read drives that hold's level, so Fowler-N follows from the lines. It holds no settling and
+// no timing of its own, and valid only flags supplies outside the span its parameters hold in.
 module column #(
     parameter string CORNER = "tt_3v3_27c",
     parameter int    SEED   = 1,
@@ -113,7 +82,9 @@ module column #(
         return in_reset ? 0.0 : charge_e - reset_charge_e;
     endfunction
 
-    // Sigma of one signal-side sample for a row of n reset samples
+    // Sigma of one signal-side sample for a row of n reset samples. The noise of both sides
+    // is lumped on the signal samples, so the mean of n signal reads less the mean of n reset
+    // reads has the model's Fowler-N sigma.
     function automatic real sample_sigma(input int n);
         case (n)
             1: return noise_v[0];
