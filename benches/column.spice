@@ -6,6 +6,7 @@ Whole readout column with its sequencer: six frames in both ranges at 100 kHz in
 * Levels that the chip supplies. The interface sweeps set them with signoff's
 * --at, and a later .param wins.
 .param vrst_level=2.6 vpre_level=0.5 common_level=1.7 iref_current=1u load_cap=20p
+.param detector_extra_cap=0
 
 * supplies and references, ramped up in 2 us from zero
 * The run starts from that power-up instead of an operating point, because at
@@ -29,6 +30,9 @@ Vvcom com_src 0 pwl(0 0 2u {common_level})
 Rvcom com_src com 100
 Ccom com 0 10p
 Xdet det com phot detector
+* A larger detector for the capacitance check, as a fixed capacitor beside the
+* junction. At 0 it adds nothing.
+Cdet_extra det com {detector_extra_cap}
 
 * Photocurrent pulses, one a frame, each wholly inside the integrate step
 * (5 us to 25 us of its row) from 8 us to 20 us, with 100 ns edges. Rows start
@@ -94,6 +98,7 @@ Cload out 0 {load_cap}
 .control
 save v(out) v(phot) v(vdd) v(vddd) v(xcolumn.colr) v(xcolumn.cols) v(xcolumn.shr) v(xcolumn.shs) v(xcolumn.rs)
 + v(xcolumn.lg) v(vrst_src) v(vpre_src) v(det) v(vrst) v(com) i(Vvdd) i(Vvddd) i(Vvrst) i(Vvpre)
++ i(Vvcom) v(vpre) v(xcolumn.vbn) v(xcolumn.vbc) v(xcolumn.vbp) v(xcolumn.col)
 * A 20 ns step moved no figure of the typical run by more than 0.05% (the
 * dark offset by 1 uV) against a 5 ns step, in 60% of the time.
 * At ss_3v0_m40c a 10 ns step moved the dark offset by 5 uV and a 100 ns step
@@ -108,6 +113,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata column.txt v(out) v(phot) v(xcolumn.colr) v(xcolumn.cols) v(xcolumn.shr) v(xcolumn.shs)
 + v(xcolumn.rs) v(xcolumn.lg) v(vdd) v(vddd) v(vrst_src) v(vpre_src) v(det) v(vrst) v(com)
-+ i(Vvdd) i(Vvddd) i(Vvrst) i(Vvpre)
++ i(Vvdd) i(Vvddd) i(Vvrst) i(Vvpre) i(Vvcom) v(vpre) v(xcolumn.vbn) v(xcolumn.vbc) v(xcolumn.vbp)
++ v(xcolumn.col)
 .endc
 .end

@@ -36,6 +36,7 @@ def main():
         "v(xcolumn.shr)", "v(xcolumn.shs)", "v(xcolumn.rs)", "v(xcolumn.lg)")
     volts = waveform.require(waves, "v(vdd)", "v(vddd)", "v(vrst_src)", "v(vpre_src)")
     currents = waveform.require(waves, "i(vvdd)", "i(vvddd)", "i(vvrst)", "i(vvpre)")
+    common_current, = waveform.require(waves, "i(vvcom)")
 
     # rows and their windows
     half = vdd / 2
@@ -94,6 +95,12 @@ def main():
     power = measure.average_power(time[rows], [(volt[rows], -current[rows])
                                                for volt, current in zip(volts, currents)])
     report.figure("power_mw", 1e3 * power)
+
+    # mean current drawn from each supply and reference over the rows
+    drawn = {"vdd_ua": (currents[0], 1e6), "vddd_ua": (currents[1], 1e6), "vrst_na": (currents[2], 1e9),
+             "vpre_na": (currents[3], 1e9), "common_na": (common_current, 1e9)}
+    for name, (current, scale) in drawn.items():
+        report.figure(f"current_{name}", scale * measure.mean_over(time[rows], -current[rows]))
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
 Output buffer loop gain and step settling in unity gain
 
+.param load_cap=20p
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 
@@ -17,7 +19,7 @@ lbreak out inn 1e6
 cbreak inn probe 1
 vprobe probe 0 dc 0 ac 1
 rpkg out pad 50
-cload pad 0 20p
+cload pad 0 {load_cap}
 
 * step copy, driven like the bus with real edges
 vstep src 0 pulse(0.8 1.8 1u 20n 20n 6u 20u)
@@ -25,7 +27,7 @@ rstep src stepin 1k
 cstep stepin 0 0.5p
 xbufstep stepin stepout stepout vbp vdd vss buffer
 rpkgstep stepout steppad 50
-cloadstep steppad 0 20p
+cloadstep steppad 0 {load_cap}
 
 .control
 save v(out) v(inn) v(steppad)

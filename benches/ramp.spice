@@ -1,15 +1,19 @@
 * Low-gain ramp to full well, and the high-gain node capacitance
 .include benches/detector.spice
 
+* Levels that the chip supplies, set by the interface sweeps with signoff's --at
+.param vrst_level=2.6 vpre_level=0.5 common_level=1.7
+.csparam common_level={common_level}
+
 * Supplies and references
 vsupply vdd 0 {vdd}
-vreset_source vrst_source 0 2.6
+vreset_source vrst_source 0 {vrst_level}
 rreset vrst_source vrst 100
 creset vrst 0 10p
-vcommon_source com_source 0 1.7
+vcommon_source com_source 0 {common_level}
 rcommon com_source com 100
 ccommon com 0 10p
-vprecharge_source vpre_source 0 0.5
+vprecharge_source vpre_source 0 {vpre_level}
 rprecharge vpre_source vpre 100
 cprecharge vpre 0 10p
 iref vdd iref 1u
@@ -117,7 +121,7 @@ let step_charge = step_integral*1n
 let c0_ff = 1e15*step_charge/(probe_before-probe_after)
 let cg_ff = 1e15*step_charge/(bare_before-bare_after)
 let follower_gain = (column_before-column_after)/(probe_before-probe_after)
-let detector_bias_v = probe_before-1.7
+let detector_bias_v = probe_before-common_level
 echo "c0_ff = $&c0_ff"
 echo "cg_ff = $&cg_ff"
 echo "follower_gain = $&follower_gain"

@@ -327,3 +327,10 @@ def average_power(time, supplies):
     for volts, current in supplies:
         power = power + np.broadcast_to(volts, time.shape) * np.broadcast_to(current, time.shape)
     return float(np.trapezoid(power, time) / (time[-1] - time[0]))
+
+
+def mean_over(time, values):
+    """Time average of a waveform over its record."""
+    time = _increasing(time)
+    values = np.broadcast_to(values, time.shape)
+    return float(np.trapezoid(values, time) / (time[-1] - time[0]))
