@@ -87,6 +87,13 @@ column-spread-reference: build deps
 crossings: build
 	$(PYTHON) -m benches.crossings --jobs 3
 
+# Supplied levels, reference current, load and detector of the column at the three
+# corners, outside CI, on 3 cores at most. RECORDS names the whole run whose model
+# and noise records the model figures use.
+.PHONY: interface
+interface: build deps
+	$(PYTHON) -m benches.interface --jobs 3 $(if $(RECORDS),--records $(RECORDS))
+
 pytest: build deps
 	$(PYTHON) -m pytest -q tests
 
