@@ -98,7 +98,7 @@ Cload out 0 {load_cap}
 .control
 save v(out) v(phot) v(vdd) v(vddd) v(xcolumn.colr) v(xcolumn.cols) v(xcolumn.shr) v(xcolumn.shs) v(xcolumn.rs)
 + v(xcolumn.lg) v(vrst_src) v(vpre_src) v(det) v(vrst) v(com) i(Vvdd) i(Vvddd) i(Vvrst) i(Vvpre)
-+ i(Vvcom) v(vpre) v(xcolumn.vbn) v(xcolumn.vbc) v(xcolumn.vbp) v(xcolumn.col)
++ i(Vvcom) v(vpre) v(xcolumn.vbn) v(xcolumn.vbc) v(xcolumn.vbp) v(col)
 * A 20 ns step moved no figure of the typical run by more than 0.05% (the
 * dark offset by 1 uV) against a 5 ns step, in 60% of the time.
 * At ss_3v0_m40c a 10 ns step moved the dark offset by 5 uV and a 100 ns step
@@ -114,6 +114,6 @@ set wr_vecnames
 wrdata column.txt v(out) v(phot) v(xcolumn.colr) v(xcolumn.cols) v(xcolumn.shr) v(xcolumn.shs)
 + v(xcolumn.rs) v(xcolumn.lg) v(vdd) v(vddd) v(vrst_src) v(vpre_src) v(det) v(vrst) v(com)
 + i(Vvdd) i(Vvddd) i(Vvrst) i(Vvpre) i(Vvcom) v(vpre) v(xcolumn.vbn) v(xcolumn.vbc) v(xcolumn.vbp)
-+ v(xcolumn.col)
++ v(col)
 .endc
 .end
