@@ -47,8 +47,16 @@ EXTRA_CAP = "5f"
 SETTLE_ERRORS_V = (1e-3, 1e-4)
 SAMPLE_BEFORE = 50e-9
 
-# Bias start-up: within this of its level at the first row
+# Reads hold their select for 4 us, the clears for one 0.5 us tick.
+READ_MIN = 2e-6
+
+# The precharge tick ends one tick before each read select rises.
+PRECHARGE_BEFORE = 0.55e-6
+
+# Bias start-up: within this of its level half a tick before the first row, as each
+# row's select kicks the bias lines
 BIAS_TOLERANCE_V = 1e-3
+BIAS_BEFORE = 0.25e-6
 BIAS_NODES = ("vbn", "vbc", "vbp")
 
 # Column figures compared with the records at the default levels
@@ -236,14 +244,15 @@ def startup_time(time, values, reference_time, tolerance):
 
 def column_waves(path, point):
     waves = waveform.load(path)
-    time, vdd, rs, colr, cols, out, col = waveform.require(
-        waves, "time", "v(vdd)", "v(xcolumn.rs)", "v(xcolumn.colr)", "v(xcolumn.cols)", "v(out)", "v(col)")
+    time, vdd, rs, shr, shs, colr, cols, out, col = waveform.require(
+        waves, "time", "v(vdd)", "v(xcolumn.rs)", "v(xcolumn.shr)", "v(xcolumn.shs)", "v(xcolumn.colr)",
+        "v(xcolumn.cols)", "v(out)", "v(col)")
     half = float(vdd[-1]) / 2
-    first_row = measure.crossings(time, rs, half, falling=False)
-    if len(first_row) == 0:
+    row_starts = measure.crossings(time, rs, half, falling=False)
+    if len(row_starts) == 0:
         raise measure.MeasurementError("no row")
-    rows = time >= first_row[0]
-    found = {"first_row_us": 1e6 * first_row[0]}
+    rows = time >= row_starts[0]
+    found = {"first_row_us": 1e6 * row_starts[0]}
 
     # levels applied by the run
     levels = {"vrst_level": "v(vrst_src)", "vpre_level": "v(vpre_src)", "common_level": "v(com)"}
@@ -252,34 +261,40 @@ def column_waves(path, point):
         if abs(np.median(applied[rows]) - float(point.value)) > 1e-3:
             raise InterfaceError(f"{levels[point.name]} ran at {np.median(applied[rows]):.4f} V, not {point.value} V")
 
-    # output settling after each select
+    # output settling after each read select, leaving out the one-tick clears
+    reads = [window for select in (colr, cols) for window in select_windows(time, select, half)
+             if window[1] - window[0] > READ_MIN]
+    if len(reads) != 2 * len(row_starts):
+        raise measure.MeasurementError(f"{len(reads)} reads for {len(row_starts)} rows")
     for error in SETTLE_ERRORS_V:
-        times, windows = [], []
-        for select in (colr, cols):
-            for rise, fall in select_windows(time, select, half):
-                times.append(settle_time(time, out, rise, fall, error))
-                windows.append(fall - rise)
-        found[f"settle_{1e3 * error:g}mv_us"] = 1e6 * max(times)
-        found["select_us"] = 1e6 * min(windows)
-    found["out_max_v"] = float(np.max(out[rows]))
-    found["out_min_v"] = float(np.min(out[rows]))
-    found["col_max_v"] = float(np.max(col[rows]))
-    found["col_min_v"] = float(np.min(col[rows]))
+        found[f"settle_{1e3 * error:g}mv_us"] = 1e6 * max(settle_time(time, out, rise, fall, error) for rise, fall in reads)
+    found["select_us"] = 1e6 * min(fall - rise for rise, fall in reads)
+    levels = [measure.sample(time, out, fall - SAMPLE_BEFORE) for _, fall in reads]
+    found["out_read_max_v"], found["out_read_min_v"] = max(levels), min(levels)
 
-    # pins against their sources over the rows
+    # column line and pins at the ends of the samples
+    samples = np.concatenate([measure.crossings(time, shr, half, falling=True),
+                              measure.crossings(time, shs, half, falling=True)])
+    found["col_sample_max_v"] = max(measure.sample(time, col, at) for at in samples)
+    found["col_sample_min_v"] = min(measure.sample(time, col, at) for at in samples)
     common = float(point.value) if point.name == "common_level" else DEFAULTS["common_level"]
-    pins = {"vrst": ("v(vrst)", "v(vrst_src)"), "vpre": ("v(vpre)", "v(vpre_src)"), "common": ("v(com)", None)}
-    for pin, (node, source) in pins.items():
+    precharges = [rise - PRECHARGE_BEFORE for rise, _ in reads]
+    pins = {"vrst": ("v(vrst)", "v(vrst_src)", samples), "vpre": ("v(vpre)", "v(vpre_src)", precharges),
+            "common": ("v(com)", None, samples)}
+    for pin, (node, source, instants) in pins.items():
         values = waveform.require(waves, node)[0]
-        reference = waveform.require(waves, source)[0] if source else common
-        found[f"{pin}_deviation_mv"] = 1e3 * float(np.max(np.abs(values - reference)[rows]))
+        departure = values - (waveform.require(waves, source)[0] if source else common)
+        found[f"{pin}_peak_mv"] = 1e3 * float(np.max(np.abs(departure[rows])))
+        found[f"{pin}_sampled_mv"] = 1e3 * max(abs(measure.sample(time, departure, at)) for at in instants)
 
-    # bias start-up from power-up at t = 0
+    # bias start-up from power-up at t = 0, against the level just before the first row
+    settled = row_starts[0] - BIAS_BEFORE
     for node in BIAS_NODES:
         values = waveform.require(waves, f"v(xcolumn.{node})")[0]
-        found[f"{node}_v"] = measure.sample(time, values, first_row[0])
-        found[f"{node}_startup_us"] = 1e6 * startup_time(time, values, first_row[0], BIAS_TOLERANCE_V)
-        found[f"{node}_row_drift_mv"] = 1e3 * float(np.max(np.abs(values[rows] - found[f"{node}_v"])))
+        found[f"{node}_v"] = measure.sample(time, values, settled)
+        found[f"{node}_startup_us"] = 1e6 * startup_time(time, values, settled, BIAS_TOLERANCE_V)
+        found[f"{node}_row_drift_mv"] = 1e3 * max(abs(measure.sample(time, values, start - BIAS_BEFORE) - found[f"{node}_v"])
+                                                  for start in row_starts)
     return found
 
 
@@ -424,28 +439,32 @@ def write_doc(runs, made_on, changed, records):
     # supplied levels
     level_keys = [("column", "cg_hg_uv_e", 3), ("column", "cg_lg_uv_e", 3), ("column", "offset_uv", 1),
                   ("column", "detector_bias_v", 3), ("ramp", "full_well_ke", 0), ("ramp", "nonlinearity_pct", 2),
-                  ("column", "col_min_v", 3), ("column", "out_min_v", 3), ("column", "out_max_v", 3)]
+                  ("column", "col_sample_min_v", 3), ("column", "out_read_min_v", 3), ("column", "out_read_max_v", 3)]
     header = ["Corner", "Level (V)", "HG gain (uV/e-)", "LG gain (uV/e-)", "Offset (uV)", "Detector bias (V)",
-              "LG full well at 3.0 V (ke-)", "Nonlinearity (%)", "Lowest column (V)", "Lowest out (V)", "Highest out (V)"]
+              "LG full well at 3.0 V (ke-)", "Nonlinearity (%)", "Lowest column (V)", "Lowest read (V)", "Highest read (V)"]
     titles = {"vrst_level": "Reset level vrst", "vpre_level": "Precharge level vpre", "common_level": "Detector common"}
     for name, values in LEVELS.items():
         pin = name.partition("_")[0]
         text += [titles[name], "-" * len(titles[name]), "",
                  f"Column bench (gains, offset, bias, levels) and ramp bench (full well, nonlinearity) against "
-                 f"{titles[name][0].lower() + titles[name][1:]}. The lowest column and output levels are over the six "
-                 "frames, so they include the 200 ke- low-gain frame.", ""]
+                 f"{titles[name][0].lower() + titles[name][1:]}. The column levels are taken at the end of each reset and "
+                 "signal sample, and the read levels on out 50 ns before each read select falls, over the six frames, "
+                 "so the lowest include the 200 ke- low-gain frame.", ""]
         text += table(level_rows(results, name, values, level_keys), header) + [""]
-        keys = [("column", f"current_{pin}_na", 2), ("column", f"{pin}_deviation_mv", 3)]
-        text += [f"Mean current drawn from the {pin} source over the rows (negative flows into it), and the largest "
-                 f"departure of the pin from its source through 100 ohm and 10 pF over the rows.", ""]
-        text += table(level_rows(results, name, values, keys), ["Corner", "Level (V)", "Current (nA)", "Departure (mV)"]) + [""]
+        keys = [("column", f"current_{pin}_na", 2), ("column", f"{pin}_peak_mv", 2), ("column", f"{pin}_sampled_mv", 4)]
+        moment = "at the end of each precharge" if pin == "vpre" else "at the end of each reset and signal sample"
+        text += [f"Mean current drawn from the {pin} source over the rows (negative flows into it), and the departure "
+                 f"of the pin from its source through 100 ohm and 10 pF, the largest over the rows and the largest "
+                 f"{moment}.", ""]
+        text += table(level_rows(results, name, values, keys),
+                      ["Corner", "Level (V)", "Current (nA)", "Peak departure (mV)", "Departure when used (mV)"]) + [""]
 
     # reference current
     text += ["Reference current", "-----------------", "",
              "Column bench against iref. Start-up is the time from power-up (the supplies ramp from 0 V over "
-             f"2 us from t = 0) after which each bias line stays within {1e3 * BIAS_TOLERANCE_V:g} mV of its level at "
-             "the first row, which starts about 30 us after power-up. Drift is the largest departure of the line from "
-             "that level during the rows.", ""]
+             f"2 us from t = 0) after which each bias line stays within {1e3 * BIAS_TOLERANCE_V:g} mV of its level "
+             f"{1e6 * BIAS_BEFORE:g} us before the first row, which starts about 30 us after power-up. Drift is the "
+             "largest difference between that level and the line's level at the same point before each later row.", ""]
     rows = []
     for corner in CORNERS:
         for value in ["0.8u", "default", "1.2u"]:
@@ -474,9 +493,10 @@ def write_doc(runs, made_on, changed, records):
 
     # output
     text += ["Output", "------", "",
-             f"Settling of the output (out, behind 50 ohm and 20 pF) after each select rises, until it stays within "
-             f"the stated error of its level {1e9 * SAMPLE_BEFORE:g} ns before the select falls. The worst of the twelve "
-             "reads of each run is shown, over every column run at the corner.", ""]
+             f"Settling of the output (out, behind 50 ohm and 20 pF) after each read select rises, until it stays "
+             f"within the stated error of its level {1e9 * SAMPLE_BEFORE:g} ns before the select falls. The worst of "
+             "the twelve reads of each run is shown, over every column run at the corner (the sweeps of the levels "
+             "and of iref included). The read and column levels are those of the run at the default levels.", ""]
     rows = []
     for corner in CORNERS:
         corner_runs = [run for run in runs if run.point.corner == corner and run.point.bench == "column" and not run.fault]
@@ -485,10 +505,11 @@ def write_doc(runs, made_on, changed, records):
             key = f"settle_{1e3 * error:g}mv_us"
             row.append(number(max((run.waves[key] for run in corner_runs), default=None), 3))
         row.append(number(min((run.waves["select_us"] for run in corner_runs), default=None), 3))
-        row += [number(results.figure(key, "column", corner), 3) for key in ("out_min_v", "out_max_v", "col_min_v", "col_max_v")]
+        row += [number(results.figure(key, "column", corner), 3)
+                for key in ("out_read_min_v", "out_read_max_v", "col_sample_min_v", "col_sample_max_v")]
         rows.append(row)
     text += table(rows, ["Corner", "Runs", "Within 1 mV (us)", "Within 0.1 mV (us)", "Select (us)",
-                         "Lowest out (V)", "Highest out (V)", "Lowest column (V)", "Highest column (V)"]) + [""]
+                         "Lowest read (V)", "Highest read (V)", "Lowest column (V)", "Highest column (V)"]) + [""]
 
     text += ["Loop bench against the load beyond the 50 ohm package and board resistance. The phase margin and "
              "unity-gain frequency are the worst of the loop's levels (0.6, 1.25 and 1.9 V), the settling is "
