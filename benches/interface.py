@@ -3,6 +3,7 @@
 import argparse
 import concurrent.futures
 import dataclasses
+import hashlib
 import json
 import math
 import os
@@ -79,6 +80,18 @@ class InterfaceError(ValueError):
 def fingerprint():
     # This driver and its document writer are not read by the runs.
     return {path: digest for path, digest in crossings.fingerprint().items() if path != "benches/interface.py"}
+
+
+def differing_from(commit, hashes):
+    """Tracked inputs whose recorded hash differs from their content at commit."""
+    differing = []
+    for path, digest in sorted(hashes.items()):
+        if path.startswith("build/"):
+            continue
+        done = subprocess.run(["git", "show", f"{commit}:{path}"], capture_output=True)
+        if done.returncode != 0 or hashlib.sha256(done.stdout).hexdigest() != digest:
+            differing.append(path)
+    return differing
 
 
 @dataclasses.dataclass(frozen=True)
@@ -676,6 +689,12 @@ def main():
         paths = set(record["before"]) | set(record["after"])
         changed = sorted(path for path in paths if record["before"].get(path) != record["after"].get(path))
     made_on = f"revision {record['revision']}" if record.get("revision") else "an unrecorded revision"
+    # A dirty tree is named by its commit when every input the runs read matches it.
+    if record.get("revision", "").endswith("-dirty"):
+        commit = record["revision"].removesuffix("-dirty")
+        differing = differing_from(commit, record["before"])
+        made_on = (f"revision {commit} with uncommitted changes to {', '.join(differing)}" if differing
+                   else f"revision {commit}, with uncommitted changes only in files that the runs do not read")
 
     runs = [read_run(point) for point in order]
     failed = write_doc(runs, made_on, changed, Path(args.records))
