@@ -40,6 +40,10 @@ LOADS = ["5p", "10p", "50p", "100p", "200p"]
 # The low-gain full well is specified at 3.0 V, so every ramp run is made there.
 RAMP_VDD = "3.0"
 
+# The loop bench looks for settling over 6 us after each edge, and reports nearly
+# all of it when the output never settles.
+LOOP_WINDOW_US = 5.99
+
 # Transistor check of the detector capacitance model, at tt only
 EXTRA_CAP = "5f"
 
@@ -195,6 +199,10 @@ def read_run(point):
         if len(written) != 1:
             raise InterfaceError(f"{len(written)} cells.spice files for one run")
         run.extracted = re.findall(r"(?m)^\* (\w+), extracted by ", written[0].read_text())
+        # the logs carry more digits than signoff's line
+        for log in ("run.log", "post.log"):
+            if (written[0].parent / log).is_file():
+                run.figures.update(logged_figures(written[0].parent / log))
         if point.name:
             check_setting(written[0].parent / "run.sp", point.name, point.value)
         if point.bench == "column":
@@ -509,19 +517,23 @@ def write_doc(runs, made_on, changed, records):
              f"Settling of the output (out, behind 50 ohm and 20 pF) after each read select rises, until it stays "
              f"within the stated error of its level {1e9 * SAMPLE_BEFORE:g} ns before the select falls. The worst of "
              "the twelve reads of each run is shown, over every column run at the corner (the sweeps of the levels "
-             "and of iref included). The read and column levels are those of the run at the default levels.", ""]
+             "and of iref included), beside that of the run at the default levels. The read and column levels are "
+             "those of the run at the default levels.", ""]
     rows = []
     for corner in CORNERS:
         corner_runs = [run for run in runs if run.point.corner == corner and run.point.bench == "column" and not run.fault]
         row = [corner, str(len(corner_runs))]
         for error in SETTLE_ERRORS_V:
             key = f"settle_{1e3 * error:g}mv_us"
-            row.append(number(max((run.waves[key] for run in corner_runs), default=None), 3))
+            row.append(number(results.figure(key, "column", corner), 3))
+            worst = max(corner_runs, key=lambda run: run.waves[key], default=None)
+            row.append(f"{worst.waves[key]:.3f} ({worst.point.label})" if worst else "failed")
         row.append(number(min((run.waves["select_us"] for run in corner_runs), default=None), 3))
         row += [number(results.figure(key, "column", corner), 3)
                 for key in ("out_read_min_v", "out_read_max_v", "col_sample_min_v", "col_sample_max_v")]
         rows.append(row)
-    text += table(rows, ["Corner", "Runs", "Within 1 mV (us)", "Within 0.1 mV (us)", "Select (us)",
+    text += table(rows, ["Corner", "Runs", "Within 1 mV (us)", "Worst within 1 mV (us)", "Within 0.1 mV (us)",
+                         "Worst within 0.1 mV (us)", "Select (us)",
                          "Lowest read (V)", "Highest read (V)", "Lowest column (V)", "Highest column (V)"]) + [""]
 
     text += ["Loop bench against the load beyond the 50 ohm package and board resistance. The phase margin and "
@@ -532,9 +544,12 @@ def write_doc(runs, made_on, changed, records):
     for corner in CORNERS:
         for value in sorted(["default", *LOADS], key=lambda item: 20e-12 if item == "default" else spice_number(item)):
             at = ("", "") if value == "default" else ("load_cap", value)
+            settle = results.figure("settle_us", "loop", corner, *at)
             rows.append([corner, "20p" if value == "default" else value,
                          *(number(results.figure(key, "loop", corner, *at), digits) for key, digits in
-                           [("phase_margin_deg", 1), ("ugf_mhz", 3), ("settle_us", 2), ("follow_error_mv", 3)])])
+                           [("phase_margin_deg", 1), ("ugf_mhz", 3)]),
+                         "not within 6" if settle is not None and settle > LOOP_WINDOW_US else number(settle, 2),
+                         number(results.figure("follow_error_mv", "loop", corner, *at), 3)])
     text += table(rows, ["Corner", "Load (F)", "Phase margin (deg)", "UGF (MHz)", "Settling (us)", "Follow error (mV)"]) + [""]
 
     # detector
