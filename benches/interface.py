@@ -47,6 +47,9 @@ LOOP_WINDOW_US = 5.99
 # Transistor check of the detector capacitance model, at tt only
 EXTRA_CAP = "5f"
 
+# Runs outside the operating range of the datasheet (vpre 0.4 to 0.6 V, iref 1.0 to 1.2 uA)
+OUTSIDE = {"vpre_level_0.3", "vpre_level_0.7", "iref_current_0.8u"}
+
 # Output settling errors, and the margin before each select falls where the column
 # bench takes its level
 SETTLE_ERRORS_V = (1e-3, 1e-4)
@@ -517,7 +520,8 @@ def write_doc(runs, made_on, changed, records):
              f"Settling of the output (out, behind 50 ohm and 20 pF) after each read select rises, until it stays "
              f"within the stated error of its level {1e9 * SAMPLE_BEFORE:g} ns before the select falls. The worst of "
              "the twelve reads of each run is shown, over every column run at the corner (the sweeps of the levels "
-             "and of iref included), beside that of the run at the default levels. The read and column levels are "
+             "and of iref included), beside that of the run at the default levels. The worst in range leaves out "
+             f"the runs outside the operating range ({', '.join(sorted(OUTSIDE))}). The read and column levels are "
              "those of the run at the default levels.", ""]
     rows = []
     for corner in CORNERS:
@@ -526,14 +530,15 @@ def write_doc(runs, made_on, changed, records):
         for error in SETTLE_ERRORS_V:
             key = f"settle_{1e3 * error:g}mv_us"
             row.append(number(results.figure(key, "column", corner), 3))
-            worst = max(corner_runs, key=lambda run: run.waves[key], default=None)
-            row.append(f"{worst.waves[key]:.3f} ({worst.point.label})" if worst else "failed")
+            for chosen in (corner_runs, [run for run in corner_runs if run.point.label not in OUTSIDE]):
+                worst = max(chosen, key=lambda run: run.waves[key], default=None)
+                row.append(f"{worst.waves[key]:.3f} ({worst.point.label})" if worst else "failed")
         row.append(number(min((run.waves["select_us"] for run in corner_runs), default=None), 3))
         row += [number(results.figure(key, "column", corner), 3)
                 for key in ("out_read_min_v", "out_read_max_v", "col_sample_min_v", "col_sample_max_v")]
         rows.append(row)
-    text += table(rows, ["Corner", "Runs", "Within 1 mV (us)", "Worst within 1 mV (us)", "Within 0.1 mV (us)",
-                         "Worst within 0.1 mV (us)", "Select (us)",
+    text += table(rows, ["Corner", "Runs", "Within 1 mV (us)", "Worst within 1 mV (us)", "Worst in range, 1 mV (us)",
+                         "Within 0.1 mV (us)", "Worst within 0.1 mV (us)", "Worst in range, 0.1 mV (us)", "Select (us)",
                          "Lowest read (V)", "Highest read (V)", "Lowest column (V)", "Highest column (V)"]) + [""]
 
     text += ["Loop bench against the load beyond the 50 ohm package and board resistance. The phase margin and "
