@@ -340,6 +340,7 @@ with numpy, scipy, pytest and matplotlib, and make.
 | `make column` | runs the whole column at typical and writes doc/column_frames.png |
 | `make column-spread` | runs the column bench's 30 mismatch samples at tt and fits the high-gain gain against the reset pedestal (about 12 minutes on 8 cores, outside CI) |
 | `make crossings` | runs the short benches at the six crossings and writes doc/crossings.rst (6.9 minutes on 3 cores on revision bcc434b, outside CI) |
+| `make interface` | runs the column, ramp and loop benches over vrst, vpre, the detector common, iref and the output load at the three corners and writes doc/generated/interface.rst (103 runs, 42 minutes on 3 cores on revision 3ab2b86, outside CI; `RECORDS=` names the whole run whose model and noise records it uses) |
 | `make logic` | the sequencer's testbench and reset test alone |
 | `make flow` | the sequencer through the stock flow alone, under build/flow |
 | `make model` | the model's table, photon transfer and linearity (doc/generated/model.rst, doc/photon_transfer.png, doc/linearity.png) from the model bench's parameters of the last whole run |
