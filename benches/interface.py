@@ -629,13 +629,13 @@ def detector_section(results, records, failures):
 
 
 def noise_section(results, records, failures):
-    from benches.sequence import row_timing
+    from benches.sequence import SequenceError, row_timing
     from model.sweeps import SweepError, noise_figures, read_noise_sweep
     text = ["Noise allowances", "----------------", ""]
     try:
         noise_run, figures = noise_figures(records)
         sweep = read_noise_sweep(figures, row_timing())
-    except (SweepError, Exception) as error:
+    except (SweepError, SequenceError, OSError) as error:
         failures.append(f"noise records: {error}")
         return text + ["The noise records could not be read."]
     wanted = ["iref_allowed_pa", "vpre_allowed_nv", "iref_plain_e_per_pa", "vpre_plain_e_per_nv", "read_noise_e"]
