@@ -166,14 +166,16 @@ class RowTiming:
         return samples, reads
 
 
-def run_trace(low_gain=False, rows=ROWS, reads=0):
-    """Text that the trace testbench prints, for rows of N = 1 << reads."""
+def run_trace(low_gain=False, rows=ROWS, reads=0, integrate_ticks=None):
+    """Text that the trace testbench prints, for rows of N = 1 << reads. integrate_ticks
+    overrides the sequencer's INTEGRATE_TICKS, which is otherwise left at its default."""
+    overrides = [] if integrate_ticks is None else [f"-Ptrace_sequencer.INTEGRATE_TICKS={int(integrate_ticks)}"]
     with tempfile.TemporaryDirectory(prefix="sequence_") as folder:
         image = Path(folder) / "trace.vvp"
         commands = [
             ["iverilog", "-g2012", "-Wall", "-s", "trace_sequencer", f"-Ptrace_sequencer.ROWS={rows}",
              f"-Ptrace_sequencer.LOW_GAIN={int(low_gain)}", f"-Ptrace_sequencer.READS={int(reads)}",
-             "-o", str(image), str(RTL), str(TRACE)],
+             *overrides, "-o", str(image), str(RTL), str(TRACE)],
             ["vvp", "-n", str(image)],
         ]
         for command in commands:
@@ -221,11 +223,11 @@ def parse_trace(text, rows=ROWS):
                      idle={name: bool(idle[index]) for index, name in enumerate(OUTPUTS)})
 
 
-def row_timing(low_gain=False, reads=0):
+def row_timing(low_gain=False, reads=0, integrate_ticks=None):
     """Per-tick levels of every sequencer output in one row, in the given range and mode."""
     if reads not in (0, 1, 2, 3):
         raise SequenceError(f"reads is {reads}, where 0 to 3 select N = 1, 2, 4 or 8")
-    return parse_trace(run_trace(low_gain, reads=reads))
+    return parse_trace(run_trace(low_gain, reads=reads, integrate_ticks=integrate_ticks))
 
 
 if __name__ == "__main__":

@@ -148,6 +148,54 @@ def test_low_gain_fowler_row():
     assert low.row_ticks == 330
 
 
+# Integration time. INTEGRATE_TICKS sets the CDS interval at synthesis, and the row
+# counter is as wide as the longest row needs.
+
+
+def last_reset_sample_and_first_signal_sample(timing):
+    reset_opens = timing.hold_open_ticks("reset")[-1]
+    signal_closes = timing.runs("shs")[0][0]
+    return reset_opens, signal_closes
+
+
+@pytest.mark.parametrize("ticks", [1, 2, 1000])
+@pytest.mark.parametrize("reads", [0, 3])
+def test_integration_ticks_move_only_the_signal_side(fowler, ticks, reads):
+    samples = 1 << reads
+    timing = row_timing(reads=reads, integrate_ticks=ticks)
+    default = fowler[reads]
+    assert timing.samples == samples
+    assert timing.row_ticks == 38 + ticks + 36 * (samples - 1)
+    assert timing.hold_open_ticks("reset") == default.hold_open_ticks("reset")
+    assert timing.hold_open_ticks("signal") == tuple(
+        tick + ticks - 40 for tick in default.hold_open_ticks("signal"))
+
+    # One idle tick keeps the signal hold from closing on the edge that opens the reset hold
+    reset_opens, signal_closes = last_reset_sample_and_first_signal_sample(timing)
+    assert signal_closes - reset_opens == ticks + 1
+    releases, changed = reset_releases(timing)
+    assert releases == [7]
+
+
+def test_plain_row_cds_interval_follows_integration_ticks():
+    for ticks in (1, 2, 1000):
+        timing = row_timing(integrate_ticks=ticks)
+        assert timing.cds_ticks == ticks + 8
+        assert timing.cds_interval_s == pytest.approx((ticks + 8) * 0.5e-6)
+
+
+def test_without_integration_ticks_both_holds_switch_on_one_edge():
+    reset_opens, signal_closes = last_reset_sample_and_first_signal_sample(row_timing(integrate_ticks=0))
+    assert signal_closes == reset_opens + 1
+
+
+def test_100_ms_integration_elaborates_and_runs():
+    timing = parse_trace(sequence.run_trace(rows=1, integrate_ticks=200000), rows=1)
+    assert timing.row_ticks == 200038
+    assert timing.cds_ticks == 200008
+    assert timing.cds_interval_s == pytest.approx(100.004e-3)
+
+
 @pytest.mark.parametrize("reads", [-1, 4, 1.5])
 def test_unknown_mode_fails(reads):
     with pytest.raises(SequenceError):

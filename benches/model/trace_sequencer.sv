@@ -6,10 +6,11 @@ module trace_sequencer;
     parameter int ROWS = 3;
     parameter bit LOW_GAIN = 1'b0;
     parameter int READS = 0;
+    parameter int INTEGRATE_TICKS = 40;
 
-    // Rows of up to 330 ticks (N = 8), with idle ticks before and after
+    // Rows of up to 330 ticks (N = 8) at 40 integration ticks, with idle ticks before and after
     localparam real HALF_PERIOD = 250.0;
-    localparam int  TICKS = 40 + ROWS * 330;
+    localparam int  TICKS = 40 + ROWS * (290 + INTEGRATE_TICKS);
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
@@ -18,7 +19,7 @@ module trace_sequencer;
     logic [1:0] reads = 2'b00;
     wire  rs, rst_n_pix, shr, shs, colr, cols, pre, lg;
 
-    sequencer dut (
+    sequencer #(.INTEGRATE_TICKS(INTEGRATE_TICKS)) dut (
         .clk      (clk),
         .rst_n    (rst_n),
         .start    (start),
