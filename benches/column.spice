@@ -2,6 +2,7 @@ Whole readout column with its sequencer: six frames in both ranges at 100 kHz in
 
 .include spice/column.spice
 .include benches/detector.spice
+.include benches/pixel_rows.spice
 
 * Levels that the chip supplies. The interface sweeps set them with signoff's
 * --at, and a later .param wins.
@@ -82,6 +83,15 @@ Rlg lg_dac lg_in 1k
 
 Xcolumn pad det vrst vpre iref vdd vddd 0
 + rs_in rst_in shr_in shs_in colr_in cols_in pre_in lg_in col column
+
+* Further rows of an array on the column line, none in the column bench itself
+* (make column-line sets further_rows with --at). They sit deselected and in
+* reset as the column's own other rows do, with their range switches open as an
+* idle row driver leaves them.
+.param further_rows=0
+.if (further_rows > 0)
+Xfurther_rows further_int col 0 0 vdd vrst vdd 0 pixel_rows rows={further_rows}
+.endif
 
 * package, board and the 20 pF off-chip load
 Rpackage pad out 50
