@@ -87,6 +87,22 @@ column-spread-reference: build deps
 crossings: build
 	$(PYTHON) -m benches.crossings --jobs 3
 
+# Long integrations and an array of rows, outside CI on 3 cores. RECORDS is the whole
+# run whose model and noise benches give the full wells and the read noise.
+RECORDS ?= build/signoff/readout
+RECORDS_NAME ?= $(RECORDS)
+
+.PHONY: drift column-line pixel-rows
+drift: build deps
+	$(PYTHON) -m benches.drift --records $(RECORDS) --records-name "$(RECORDS_NAME)"
+
+column-line: build deps
+	$(PYTHON) -m benches.column_line
+
+# The further rows of column-line, regenerated from spice/pixel.spice
+pixel-rows:
+	$(PYTHON) -m benches.pixel_rows
+
 pytest: build deps
 	$(PYTHON) -m pytest -q tests
 
