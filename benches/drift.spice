@@ -63,15 +63,20 @@ cdetector32 int32 com 9.7f
 cdetector33 int33 com 9.7f
 gstep int11 com step 0 1n
 
+* A known current onto the floating node, off unless --at injected_aa sets it, to show
+* what the transient resolves
+.param injected_aa=0
+vinjected injected_level 0 {injected_aa}
+ginjected int11 com injected_level 0 1e-18
+
 * Bench detector at the same reverse bias, for its own dark current
 vdark_bias dark_bump 0 {2.6 + pedestal}
 xdark dark_bump com off detector
 
 * Held copy of the tile for the leakage at DC
-* ngspice's transient resolves no current of a few attoamperes on a floating node: a
-* known 10 aA injected here moved the 12 ms drift by half of its value at reltol=1e-4
-* and by 92% at 1e-7, with no change from vntol. The held copy gives the node's
-* leakage from the operating point instead. Row 1 is selected and out of reset, rows
+* ngspice's transient does not resolve a current of a few attoamperes on a floating
+* node at reltol=1e-4 (make drift injects 10 aA to show it), and tighter tolerances did
+* not cure it. The held copy gives the node's leakage from the operating point instead. Row 1 is selected and out of reset, rows
 * 0, 2 and 3 are in reset, and every floating node is held through 1 Mohm at its level
 * after the reset: the integration nodes of row 1 at the pedestal above vrst, 29.4 mV
 * as in the column bench at tt, and every low-gain plate at vrst. The current in
@@ -117,14 +122,16 @@ rplate33 plate_level xheld.xp33_lg 1meg
 
 .control
 set num_threads=1
-save v(int11) v(step) i(vdark_bias) i(vheld11)
+save v(int11) v(step) v(node_level) v(vrst_source) i(vdark_bias) i(vheld11)
 
 * Leakage at DC, at the configured gmin and 1000 times lower. The two must agree,
 * or gmin would be part of what is measured.
 * The figures are kept as control variables, because each analysis opens a plot of its own.
 op
 let held = i(vheld11)/1.602177e-19
+let pedestal = 1e3*(v(node_level)-v(vrst_source))
 set held_e_s = $&held
+set pedestal_mv = $&pedestal
 option gmin=1e-21
 op
 let held = i(vheld11)/1.602177e-19
@@ -150,6 +157,7 @@ let level_mv = 1e3*(node_2ms-2.6)
 let drift_mv_s = 1e3*$held_e_s*1.602177e-19/c0
 echo "dark_e_s = $held_e_s"
 echo "gmin_low_dark_e_s = $held_low_e_s"
+echo "pedestal_mv = $pedestal_mv"
 echo "drift_mv_s = $&drift_mv_s"
 echo "c0_ff = $&c0_ff"
 echo "transient_e_s = $&transient_e_s"
