@@ -105,8 +105,32 @@ def test_low_gain_alone_can_fail_a_count():
 def test_drift_conditions():
     assert drift.condition("tt_3v3_27c temp=-40") == ("tt_3v3_27c", -40.0)
     assert drift.condition("ff_3v6_85c temp=85.0") == ("ff_3v6_85c", 85.0)
+    assert drift.condition("tt_3v3_27c temp=27.0 injected_aa=10", injected=True) == ("tt_3v3_27c", 27.0)
+    for name in ("tt_3v3_27c", "tt_3v3_27c temp=hot", "xx_3v3_27c temp=27", "tt_3v3_27c temp=27 temp=85",
+                 "tt_3v3_27c temp=27 injected_aa=10"):
+        with pytest.raises(PrintedError):
+            drift.condition(name)
+
+
+def test_injected_runs_and_the_share_they_show():
+    results = {"tt_3v3_27c injected_aa=10.0 temp=27.0": {"transient_e_s": 93.0},
+               "tt_3v3_27c temp=85.0 injected_aa=10.0": "ngspice: Error"}
+    injected = drift.by_condition(results, injected=True)
+    found = {("tt_3v3_27c", 27.0): {"transient_e_s": 30.6}}
+    rows = drift.injected_rows(found, injected)
+    assert rows[0][1] == "no figures"
+    assert rows[1] == ["27 C", "30.6", "93", "100"]
+    assert rows[2][1] == "no figures"
     with pytest.raises(PrintedError):
-        drift.condition("tt_3v3_27c")
+        drift.by_condition({"tt_3v3_27c temp=27.0 injected_aa=5.0": {}}, injected=True)
+
+
+def test_psp_gmin_share_is_taken_off():
+    found = {("tt_3v3_27c", -40.0): {"dark_e_s": 339.4, "pedestal_mv": 29.4}}
+    assert drift.psp_gmin_e_s(found["tt_3v3_27c", -40.0]) == pytest.approx(367.0, abs=0.1)
+    rows = drift.without_gmin_rows(found)
+    assert rows[0][:2] == ["tt_3v3_27c", "-27.6"]
+    assert rows[0][2] == "no figures"
 
 
 def test_full_well_time_from_the_drift():
