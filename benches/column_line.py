@@ -88,13 +88,13 @@ def gain_rows(found):
         for rows in ROWS:
             figures = found.get((corner, rows))
             if not isinstance(figures, dict):
-                rows_.append([corner, rows, "failed" if figures else "not run", "", "", "", "", ""])
+                rows_.append([corner, rows, "failed" if figures else "not run", "", "", "", "", "", ""])
                 continue
             shift = error.get((corner, rows), {})
             rows_.append([corner, rows, f"{figures.get('cg_hg_uv_e', float('nan')):.4f}",
                           f"{shift.get('high', float('nan')):+.3f}", f"{figures.get('cg_lg_uv_e', float('nan')):.4f}",
                           f"{shift.get('low', float('nan')):+.3f}", f"{figures.get('offset_uv', float('nan')):.0f}",
-                          "yes" if holds(shift) else "no"])
+                          f"{figures.get('reset_pedestal_mv', float('nan')):.1f}", "yes" if holds(shift) else "no"])
     return rows_
 
 
@@ -127,7 +127,7 @@ def render(found, checks, made_on):
               "deselected and in reset. Each gain is compared with the same corner's 16-row run of the same "
               f"sweep, and a row count holds when both ranges stay within {TOLERANCE_PCT}%.", ""]
     lines += table(gain_rows(found), ["Corner", "Rows", "High gain (uV/e-)", "Change (%)", "Low gain (uV/e-)",
-                                      "Change (%)", "Offset (uV)", "Holds"])
+                                      "Change (%)", "Offset (uV)", "Pedestal (mV)", "Holds"])
     problems = faults(found)
     if problems:
         lines += ["", "Runs that gave no figures:", "", *problems]
