@@ -340,6 +340,9 @@ with numpy, scipy, pytest and matplotlib, and make.
 | `make column` | runs the whole column at typical and writes doc/column_frames.png |
 | `make column-spread` | runs the column bench's 30 mismatch samples at tt and fits the high-gain gain against the reset pedestal (about 12 minutes on 8 cores, outside CI) |
 | `make crossings` | runs the short benches at the six crossings and writes doc/crossings.rst (6.9 minutes on 3 cores on revision bcc434b, outside CI) |
+| `make drift` | runs the drift bench at the three corners and -40, 27 and 85 C and writes doc/integrating/drift.rst, with full wells and read noise from the whole run in `RECORDS` (under a minute on 3 cores, outside CI) |
+| `make column-line` | runs the column bench with 16 to 2048 rows on its column line at the three corners and writes doc/integrating/column_line.rst (16 minutes on 3 cores on revision fcf9d56, outside CI) |
+| `make pixel-rows` | writes benches/pixel_rows.spice, the further rows of `make column-line`, from spice/pixel.spice |
 | `make logic` | the sequencer's testbench and reset test alone |
 | `make flow` | the sequencer through the stock flow alone, under build/flow |
 | `make model` | the model's table, photon transfer and linearity (doc/generated/model.rst, doc/photon_transfer.png, doc/linearity.png) from the model bench's parameters of the last whole run |
