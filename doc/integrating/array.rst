@@ -8,10 +8,6 @@ reads both holds, all while the row stays selected. A longer integration
 therefore lengthens the row, and an array of R rows reads its frame as R such
 rows, one after the other, on one column line per column.
 
-This page gives the range of the integration time and what limits it, the
-dark leakage of the integration node that sets the useful range, and how a
-chip with R rows drives them and loads the column line.
-
 Integration time
 ----------------
 
@@ -104,7 +100,9 @@ detector's own dark current at the same bias is given beside them (1 aA at
 27 C, 6.2 e-/s, and 11 ke-/s at 85 C), and a real detector's must be added.
 
 The figure is the current that holds the node of pixel (1,1) at its reset
-pedestal, 29.4 mV above vrst as in the column bench at tt. We measure it at
+pedestal, 29.4 mV above vrst as in the column bench at tt, and at the same
+level at every corner (the column bench's own pedestal is 25.1 mV at ss and
+33.2 mV at ff). We measure it at
 the operating point because ngspice's transient does not resolve a few
 attoamperes on a floating node at the project's tolerances. A known 10 aA
 injected onto the floating node showed in its 10 ms drift as 15% of its
@@ -114,7 +112,7 @@ drift is large enough to resolve (85 C) the floating node and the held
 leakage at the same level agree within 15%. The leakage does not change
 when gmin is set 1000 times below the configured 1e-18 S.
 
-Below 27 C most of the simulated leakage is not leakage. The kit's PSP model
+At 27 C and below, most of the simulated leakage is not leakage. The kit's PSP model
 adds a fixed 1e-15 S from drain to source in every transistor, whatever the
 simulator's gmin, and the reset and range PMOS each put it between the node
 and a level 29.4 mV below. That is 367 e-/s, and taken off it leaves about
