@@ -43,14 +43,14 @@ def by_condition(results):
 
 def errors(found):
     """Gain error in % of each range against the same corner's 16-row column, by corner and rows."""
-    table_ = {}
+    changes = {}
     for (corner, rows), figures in found.items():
         base = found.get((corner, OWN_ROWS))
         if not isinstance(figures, dict) or not isinstance(base, dict):
             continue
-        table_[corner, rows] = {range_: 100 * (figures[key] / base[key] - 1)
+        changes[corner, rows] = {range_: 100 * (figures[key] / base[key] - 1)
                                 for key, range_ in GAINS if key in figures and key in base}
-    return table_
+    return changes
 
 
 def holds(error):
@@ -83,31 +83,34 @@ def largest_rows(found):
 
 def gain_rows(found):
     error = errors(found)
-    rows_ = []
+    lines = []
     for corner in CORNERS:
         for rows in ROWS:
             figures = found.get((corner, rows))
             if not isinstance(figures, dict):
-                rows_.append([corner, rows, "failed" if figures else "not run", "", "", "", "", "", ""])
+                lines.append([corner, rows, "failed" if figures else "not run", "", "", "", "", "", ""])
                 continue
             shift = error.get((corner, rows), {})
-            rows_.append([corner, rows, f"{figures.get('cg_hg_uv_e', float('nan')):.4f}",
+            lines.append([corner, rows, f"{figures.get('cg_hg_uv_e', float('nan')):.4f}",
                           f"{shift.get('high', float('nan')):+.3f}", f"{figures.get('cg_lg_uv_e', float('nan')):.4f}",
                           f"{shift.get('low', float('nan')):+.3f}", f"{figures.get('offset_uv', float('nan')):.0f}",
                           f"{figures.get('reset_pedestal_mv', float('nan')):.1f}", "yes" if holds(shift) else "no"])
-    return rows_
+    return lines
 
 
 def check_rows(found):
-    rows_ = []
+    lines = []
     for corner in CORNERS:
         figures = found.get(corner)
         if not isinstance(figures, dict):
-            rows_.append([corner, figures or "not run", "", "", ""])
+            lines.append([corner, figures or "not run", "", "", ""])
             continue
-        rows_.append([corner, f"{figures['cap_single_ff']:.3f}", f"{figures['cap_rows_ff']:.3f}",
-                      f"{figures['line_single_pa']:.3g}", f"{figures['line_rows_pa']:.3g}"])
-    return rows_
+        try:
+            lines.append([corner, f"{figures['cap_single_ff']:.3f}", f"{figures['cap_rows_ff']:.3f}",
+                          f"{figures['line_single_pa']:.3g}", f"{figures['line_rows_pa']:.3g}"])
+        except KeyError as error:
+            lines.append([corner, f"no {error.args[0]}", "", "", ""])
+    return lines
 
 
 def faults(found):

@@ -99,6 +99,13 @@ def test_low_gain_alone_can_fail_a_count():
     assert (held, failing) == (768, 1024)
 
 
+def test_check_rows_of_pixel_rows():
+    text = (CASES / "column_line_check.txt").read_text()
+    rows = column_line.check_rows(printed.runs(text, "pixel_rows"))
+    assert rows[0] == ["tt_3v3_27c", "28.556", "28.556", "8.63", "8.63"]
+    assert rows[2][1].startswith("ngspice: Error")
+
+
 # Drift
 
 
