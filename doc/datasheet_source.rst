@@ -176,41 +176,10 @@ Operating conditions
      - -40
      - 27
      - 85
-   * - vrst (V)
-     -
-     - 2.6
-     -
-   * - Detector bias, vrst minus the detector common (V)
-     -
-     - 0.9
-     -
-   * - vpre (V)
-     -
-     - 0.5
-     -
-   * - vpre noise, white (nV/sqrt(Hz))
-     -
-     -
-     - 11.6
-   * - iref (uA), from vdd
-     -
-     - 1.0
-     -
-   * - iref noise, white (pA/sqrt(Hz))
-     -
-     -
-     - 0.16
-   * - Output load
-     -
-     - 50 ohm and 20 pF
-     -
 
-The noise limits of vpre and iref hold both sources to 1.5 e- of read noise
-together, split equally in power, in plain CDS at ss and 85 C, the tightest
-mode (noise bench, iref_allowed_pa and vpre_allowed_nv). The column loads
-see the reference through vbn, so the chip's reference must be filtered to
-about a quarter of the shot noise of 1 uA (0.57 pA/sqrt(Hz)). Fowler-4 and
-Fowler-8 allow about twice and three times the density.
+The levels, the reference current and the load that the chip supplies, with
+their ranges, tolerances, source impedances, currents and allowed noise, are
+given under Integrating the column.
 
 Every figure below holds at three corners, which combine the kit's process,
 resistor, capacitor and bipolar corners with supply and temperature:
@@ -462,6 +431,21 @@ sequencer into 325 cells (24 flops), places and routes it in a 145 um square,
 and times it at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library
 corners with a 5% derate. Their figures are the sequencer rows of the table
 above.
+
+Integrating the column
+----------------------
+
+A chip places the column beside an array of pixel tiles and a sequencer,
+and supplies its levels, reference current and load. What follows gives
+those conditions from runs at the three corners, how long an integration
+may last, how an array of rows is addressed and how many rows a column line
+carries, and a behavioural model for chip-level simulation.
+
+.. include:: integrating/interface.rst
+
+.. include:: integrating/array.rst
+
+.. include:: integrating/behavioural_model.rst
 
 Not met or not run
 ------------------

@@ -37,15 +37,13 @@ module column #(
     // buffer_gain, and noise_v, the sigma in volts of a Fowler-N CDS for N = 1, 2, 4, 8.
     `include "column_parameters.svh"
 
-    // Span of the supplies: the corners' own (3.0 to 3.6 V, and vddd at 1.2 V +- 10%).
-    // The references are those that the benches feed, within a tolerance of the
-    // model's own choosing, since the model's parameters were made at them alone.
+    // Span of the supplies and references: the datasheet's operating conditions
     localparam real VDD_MIN   = 3.0;
     localparam real VDD_MAX   = 3.6;
     localparam real VDDD_MIN  = 1.08;
     localparam real VDDD_MAX  = 1.32;
-    localparam real VREF_TOL  = 0.02;  // V, on vrst and vpre
-    localparam real IREF_TOL  = 0.05;  // relative, on iref
+    localparam real VREF_TOL  = 0.05;  // V, on vrst and vpre
+    localparam real IREF_MAX  = 1.2;   // relative to IREF_A, which is also the minimum
 
     // Scale of $dist_normal's integer draws
     localparam int  DRAW_SCALE = 1000000;
@@ -176,7 +174,7 @@ module column #(
     assign valid = vdd >= VDD_MIN && vdd <= VDD_MAX && vddd >= VDDD_MIN && vddd <= VDDD_MAX
                    && vrst >= VRST_V - VREF_TOL && vrst <= VRST_V + VREF_TOL
                    && vpre >= VPRE_V - VREF_TOL && vpre <= VPRE_V + VREF_TOL
-                   && iref >= IREF_A * (1.0 - IREF_TOL) && iref <= IREF_A * (1.0 + IREF_TOL);
+                   && iref >= IREF_A && iref <= IREF_A * IREF_MAX;
 
     initial begin : supply_warning
         #0.001;

@@ -1,5 +1,5 @@
 Long integrations and arrays of rows
-====================================
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The column integrates inside each row's own time. The sequencer resets the
 pixel, samples it onto the reset hold, lets it integrate for
@@ -9,7 +9,7 @@ therefore lengthens the row, and an array of R rows reads its frame as R such
 rows, one after the other, on one column line per column.
 
 Integration time
-----------------
+^^^^^^^^^^^^^^^^
 
 ``INTEGRATE_TICKS`` is a parameter of ``rtl/sequencer.sv``, so it is fixed
 when the sequencer is synthesised. The CDS interval is ``INTEGRATE_TICKS`` + 8
@@ -87,7 +87,7 @@ A slower clock also lengthens the integration, but it stretches every step of
 the row, reads included, and lowers the pixel rate with it.
 
 Dark leakage
-------------
+^^^^^^^^^^^^
 
 The drift bench (``benches/drift.spice``, ``make drift``) holds the drawn
 tile as Magic extracts it, with row 1 selected, its reset released and high
@@ -125,7 +125,7 @@ would lower the dark signal of long integrations.
 .. include:: drift.rst
 
 Addressing R rows
------------------
+^^^^^^^^^^^^^^^^^
 
 The sequencer drives the lines of one row at a time. A chip with R rows
 places a row driver at the end of every row, which decodes the row address
@@ -169,7 +169,7 @@ integrations, resetting each row ahead of its read, which this sequencer
 does not do.
 
 Column line
------------
+^^^^^^^^^^^
 
 Every row of an array hangs a deselected pixel on its column line: the row
 select's junction and overlap, and the drawn pixel's wire to the line. The

@@ -1,5 +1,5 @@
 Behavioural model of the column
-===============================
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``model/column.sv`` is a behavioural SystemVerilog model of the readout column
 (``spice/column.spice``) for chip-level simulation. It runs with the sequencer
@@ -22,7 +22,7 @@ file with the column as it stands, so after a change of the design a whole run a
 ``make behavioural-parameters`` bring the file up to date.
 
 What the model holds
---------------------
+^^^^^^^^^^^^^^^^^^^^
 
 **Conversion gain, nonlinearity and full well.** Each range has a table of CDS at
 the output against collected charge: the Python model's 1 nA ramp
@@ -65,16 +65,15 @@ figure in volts serves every corner as a bound: at tt and ff it is the worst cas
 figure, not one computed at those corners.
 
 **Supplies and references.** ``valid`` is high while vdd lies within 3.0 to 3.6 V
-and vddd within 1.08 to 1.32 V (the corners' span), vrst and vpre within 20 mV of
-the 2.6 V and 0.5 V that the benches feed, and iref within 5% of 1 uA. The last
-three spans are the model's own choice: its parameters were made at those
-references alone. While ``valid`` is low the model still drives ``out`` as if the
+and vddd within 1.08 to 1.32 V (the corners' span), vrst and vpre within 50 mV of
+2.6 V and 0.5 V, and iref within 1.0 to 1.2 uA, the tolerances of the operating
+conditions above. The model's levels were made at the typical references alone. While ``valid`` is low the model still drives ``out`` as if the
 supplies were right, and warns (``$warning``) at each fall of ``valid`` and at a
 ``valid`` still low 1 ps after time 0. It also warns when a hold is sampled with
 ``rs`` low, and then samples the column at vss.
 
 What the model leaves out
--------------------------
+^^^^^^^^^^^^^^^^^^^^^^^^^
 
 - Settling: every level changes on the edge of a logic line, so a read's level is
   right at once, where the transistor buffer settles over microseconds. Sample the
@@ -94,7 +93,7 @@ What the model leaves out
   beyond the warnings above.
 
 Ports and parameters
---------------------
+^^^^^^^^^^^^^^^^^^^^
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +145,7 @@ Ports and parameters
      - read noise on (1, default) or off
 
 Figures
--------
+^^^^^^^
 
 Each corner's parameters, from ``model/column_parameters.svh``: the model bench of
 the run above at each corner (extracted tile), through the Python model. CDS values

@@ -1,5 +1,5 @@
 Interface to the chip
-=====================
+~~~~~~~~~~~~~~~~~~~~~
 
 The column needs two supplies (vdd and vddd), three levels (vrst, vpre and the
 detector common), one reference current (iref) and a load on its output. This
@@ -21,7 +21,7 @@ says which bench made it and from which netlists:
 - analysis: arithmetic on figures of the runs, stated where it is used.
 
 Operating conditions
---------------------
+^^^^^^^^^^^^^^^^^^^^
 
 vrst and the detector common were each moved by up to 0.2 V with the other at
 its typical level, so the detector bias (vrst minus the common) ran from 0.73 to
@@ -172,7 +172,7 @@ detector common is the common plane of the whole array, so its current and its
 peaks grow with the number of detectors that the chip reads at once.
 
 Noise
------
+^^^^^
 
 The allowed noise of vpre and iref holds both sources to 1.5 e- of read noise
 together, split equally in power, in plain CDS at ss and 85 C (noise bench,
@@ -190,7 +190,7 @@ C_G gives a bound of 31 uV rms. C_0 and C_G are the ramp bench's at 3.0 V
 noise of vdd and vddd was not simulated.
 
 Reference current and bias start-up
------------------------------------
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 iref sets every bias current of the column. At 0.8, 1.0 and 1.2 uA the vdd
 current is 61, 76 and 90 uA and the power 0.20, 0.25 and 0.30 mW at tt (column
@@ -226,7 +226,7 @@ At 0.8 uA the worst is 20.6 us (ss). The first row must therefore start at least
 the bias lines sit within 0.4 mV of their level before every later row.
 
 Output
-------
+^^^^^^
 
 The buffer drives out through the package and the board. The 50 ohm in every
 bench (Rpackage in the column bench, rpkg in the loop bench) stands for that
@@ -299,7 +299,7 @@ At iref 0.8 uA the output takes 3.85 us at ss, which leaves 0.1 us, so iref
 must not go below 1.0 uA.
 
 Detector
---------
+^^^^^^^^
 
 The gain of the high-gain range is set by the detector's capacitance, because
 the node holds only the detector and about 5.1 fF of its own. The model gives
@@ -364,7 +364,7 @@ already above the 1 ms and 100 ms figures, so at long integration times the
 column's own node, not the detector, sets the noise.
 
 Power-up
---------
+^^^^^^^^
 
 This part rests on analysis of the schematics, and no run tried other orders.
 The column bench ramps vdd and vddd together over 2 us and holds the
