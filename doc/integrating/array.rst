@@ -184,10 +184,11 @@ ngspice does not carry m from a subcircuit call into the subcircuits that
 it calls in turn, and the kit's devices are subcircuits, so ``m`` on a
 ``pixel`` instance leaves most of the pixel single. ``pixel_rows`` puts m on
 each of the kit's calls instead, and with rows = 8 it matches eight separate
-pixels (table below). Each further row adds about 3.6 fF to the line at tt.
-With ``further_rows`` left at 0, the column bench at tt wrote a waveform
-file identical byte for byte to that of the deck before the parameter was
-added.
+pixels (table below). Each further row adds about 3.6 fF to the line at tt
+(schematic pixel, ``signoff sim signoff/readout.toml pixel_rows``).
+With ``further_rows`` left at 0, the column bench at tt (``signoff sim``,
+extracted tile) wrote a waveform file identical byte for byte to that of the
+deck before the parameter was added.
 
 Both gains fall slowly as the line grows, about 0.06% in high gain and 0.03%
 in low gain for every 100 rows. Up to 768 rows both stay within 0.5% of the
