@@ -75,7 +75,7 @@ def injected_rows(found, injected):
             rows.append([f"{temp} C", "no figures", "", ""])
             continue
         shift = more["transient_e_s"] - base["transient_e_s"]
-        rows.append([f"{temp} C", f"{base['transient_e_s'] + 0.0:.4g}", f"{more['transient_e_s'] + 0.0:.4g}",
+        rows.append([f"{temp} C", transient(base['transient_e_s']), transient(more['transient_e_s']),
                      f"{100 * shift / expected:.0f}"])
     return rows
 
@@ -142,10 +142,15 @@ def check_rows(found):
             try:
                 rows.append([corner, f"{temp} C", f"{figures['drift_mv_s']:.4g}", f"{figures['gmin_low_dark_e_s']:.4g}",
                              f"{figures['level_mv']:.1f}", f"{figures['held_at_level_e_s']:.4g}",
-                             f"{figures['transient_e_s'] + 0.0:.4g}", f"{figures['detector_dark_e_s']:.3g}"])
+                             transient(figures['transient_e_s']), f"{figures['detector_dark_e_s']:.3g}"])
             except KeyError as error:
                 rows.append([corner, f"{temp} C", f"no {error.args[0]}", "", "", "", "", ""])
     return rows
+
+
+def transient(rate):
+    """A floating drift of exactly zero is a node that the transient did not move."""
+    return "0, not resolved" if rate == 0 else f"{rate:.4g}"
 
 
 def full_well_rows(found, wells):
