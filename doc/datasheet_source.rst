@@ -466,6 +466,15 @@ These were not run, or not in full:
   linearity curves hold the node and the follower alone.
 - The crossings of doc/crossings.rst are run by ``make crossings``, outside
   CI, on the design of that record.
+- The interface, drift and column-line runs are made by ``make interface``,
+  ``make drift`` and ``make column-line``, outside CI, on the revisions that
+  their tables name.
+- The power-up order rests on the schematics, not on a run, and the noise of
+  vdd and vddd was not simulated. The noise that vrst and the detector common
+  may carry is an analysis, because the noise bench has no sensitivity for them.
+- Only a source of 100 ohm with 10 pF was run on vrst, vpre and the detector
+  common, and only ideal sources on vdd and vddd.
+- The behavioural model is compared with the transistor column at tt alone.
 
 The tables of this datasheet and its curves (photon transfer, linearity,
 noise shares, row timing and column output) are written by ``make
