@@ -762,3 +762,43 @@ For 1.5 e- from both, equal in power, iref may carry 0.159 pA/sqrt(Hz) and
 vpre 11.6 nV/sqrt(Hz). The reference reaches the column loads through vbn,
 and its noise must be about a quarter of the shot noise of 1 uA
 (0.57 pA/sqrt(Hz)) for plain CDS.
+
+Integration
+-----------
+
+**Reference current below 1 uA.** At 0.8 uA of iref the output still
+moved by more than 0.1 mV at the read instant at ss, because the buffer's
+bias falls with the reference and it settles more slowly (``make
+interface`` on 3ab2b86, column bench, extracted tile). The range of iref
+was therefore set at 1.0 to 1.2 uA rather than a symmetric tolerance, and
+the chip's reference must not fall below 1 uA.
+
+**Narrow sampling window.** A read select lasts 8 ticks (4 us), and the
+output reaches 0.1 mV of its final level 3.5 us after the select rises at
+worst (ss, vrst 2.8 V). The converter therefore has 0.45 us to sample. A
+wider window needs a longer read step, which costs pixel rate, so the
+window is stated as a requirement of the chip.
+
+**Multiplied pixels.** ngspice does not pass an instance's m through a
+subcircuit to the kit's devices inside it, so a pixel with m = 496 loaded
+the column line as one pixel. The further rows of the column-line runs are
+benches/pixel_rows.spice instead, the schematic pixel with m on each of its
+devices, generated from spice/pixel.spice. With eight rows it matches eight
+separate pixels exactly in capacitance and current (pixel_rows bench,
+schematic, three corners).
+
+**Leakage in a transient.** A 10 ms transient of the floating node did not
+resolve attoamperes: a known 10 aA showed as 15% of itself at -40 C and
+59% at 27 C. The drift bench therefore holds the node at the reset pedestal
+and reads the holding current at DC, and keeps the floating run as a check
+where the drift is large (85 C, within 15%). Below 85 C most of the figure
+is the PSP model's fixed 1e-15 S from drain to source in the reset and
+range PMOS (367 e-/s at 29.4 mV), which no gmin setting removes.
+
+**Long column lines.** With 1024 rows on the column line the high-gain
+gain fell by 0.56 to 0.61% against the 16-row column, past the 0.5% that we
+hold the line to, and the reset pedestal rose from 29.4 to 36.5 mV at tt
+(``make column-line`` on fcf9d56, extracted tile). The gain follows the
+detector bias that the pedestal sets, so the cause is likely the slower
+column line at the reset's release, but that was not simulated apart. The
+column carries 768 rows at 100 kHz.
