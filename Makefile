@@ -144,9 +144,11 @@ model-reference: build deps
 # three corners and the noise bench of the last whole run, and the records they come from,
 # trimmed, for the test that writes the file again
 .PHONY: behavioural-parameters
+# The revision is taken before the old records go, which would mark the tree dirty.
 behavioural-parameters: deps
-	rm -rf tests/cases/behavioural_run
-	$(PYTHON) -m model.export_sv build/signoff/readout model/column_parameters.svh --records tests/cases/behavioural_run
+	revision=$$(git describe --always --dirty) && rm -rf tests/cases/behavioural_run && \
+	$(PYTHON) -m model.export_sv build/signoff/readout model/column_parameters.svh --revision $$revision \
+		--records tests/cases/behavioural_run
 
 datasheet: model tile-png
 	$(PYTHON) -m doc.datasheet build/signoff/readout build/signoff/tile
