@@ -37,6 +37,7 @@ SOURCES = {
     "flow": "routed layout (stock flow)",
     "tile_node": "extracted tile",
     "crosstalk": "extracted tile",
+    "behavioural": "behavioural model against the extracted tile, other blocks schematic",
 }
 
 # Benches that no corner bears on, whose rows signoff files under the typical corner

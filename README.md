@@ -40,9 +40,11 @@ schematic (the schematic pixels with the drawn pixel's extracted wire loads).
 The loop bench holds only the bias and the buffer, which are schematic. The
 model bench runs the Python model on block runs of the extracted tile, the
 column and the schematic CDS stage, precharge and buffer, and compares it
-with a short run of the whole column. The logic and flow benches run the
-sequencer's RTL and its routed layout. Both configurations end
-`SIGNOFF PASS` (both on revision bcc434b). signoff/pending holds five open items of
+with a short run of the whole column. The behavioural bench runs the
+SystemVerilog model of the column beside the whole column at tt. The logic
+and flow benches run the sequencer's RTL and its routed layout. Both
+configurations end `SIGNOFF PASS` (`make test` on revision 317477c, 28
+minutes on 8 cores). signoff/pending holds five open items of
 the project's own: the column bench's run time (doc/design_notes.rst,
 Benches), the tile's extraction guard band, the Activ and GatPoly fill
 exclusion, which signoff's extraction cannot read (doc/design_notes.rst,
@@ -161,7 +163,7 @@ the four extremes of supply and temperature, and the crosstalk is the ROIC's
 side only, without the bumps. The margins are 0.011 fF and 0.027 points, and
 signoff/pending keeps the missing extraction guard band open with its
 attempts (doc/design_notes.rst, Pixel tile). All three planted tile faults
-are caught, and so are the five of the readout configuration.
+are caught, and so are the six of the readout configuration.
 
 The short benches were also run once at six crossings of supply,
 temperature and process (`make crossings`, outside CI), on the extracted
