@@ -404,16 +404,16 @@ with numpy, scipy, pytest and matplotlib, and make.
 | `make interface` | runs the column, ramp and loop benches over vrst, vpre, the detector common, iref and the output load at the three corners and writes doc/generated/interface.rst (103 runs, 42 minutes on 3 cores on revision 3ab2b86, outside CI; `RECORDS=` names the whole run whose model and noise records it uses) |
 | `make drift` | runs the drift bench at the three corners and -40, 27 and 85 C and writes doc/integrating/drift.rst, with full wells and read noise from the whole run in `RECORDS` (under a minute on 3 cores, outside CI) |
 | `make column-line` | runs the column bench with 16 to 2048 rows on its column line at the three corners and writes doc/integrating/column_line.rst (16 minutes on 3 cores on revision fcf9d56, outside CI) |
-| `make pixel-rows` | writes benches/pixel_rows.spice, the further rows of `make column-line`, from spice/pixel.spice |
+| `make pixel-rows` | writes benches/pixel_rows.spice, the further rows of `make column-line`, from spice/pixel.spice (a second) |
 | `make logic` | the sequencer's testbench and reset test alone |
 | `make flow` | the sequencer through the stock flow alone, under build/flow |
 | `make model` | the model's table, photon transfer and linearity (doc/generated/model.rst, doc/photon_transfer.png, doc/linearity.png) from the model bench's parameters of the last whole run |
 | `make datasheet` | `make model`, then the datasheet's tables and plots (doc/generated/, doc/noise_shares.png, doc/row_timing.png, doc/read_noise_modes.png, doc/column_frames.png, doc/pixel_tile.png) from the last whole runs, and doc/datasheet.rst assembled from doc/datasheet_source.rst with every table written in (under a minute) |
 | `make column-spread-reference` | runs the column bench's 30 mismatch samples at tt on the committed design and writes model/column_spread.json, the column's gain sigma that the model bench compares its own with (about 12 minutes on 8 cores, `JOBS=N` for fewer) |
-| `make behavioural-parameters` | writes model/column_parameters.svh, the behavioural model's tables and figures at the three corners, from the model and noise benches of the last whole run, and the trimmed records it read to tests/cases/behavioural_run |
+| `make behavioural-parameters` | writes model/column_parameters.svh, the behavioural model's tables and figures at the three corners, from the model and noise benches of the last whole run, and the trimmed records it read to tests/cases/behavioural_run (about ten seconds) |
 | `make model-reference` | reruns the model bench at typical and writes model/typical.json, the range ratio that the stretch row holds the other corners to |
 | `make pytest` | the Python and view tests alone (tests/, about a minute) |
-| `make test` | what CI runs: builds the sequencer and the tile, runs pytest, then `signoff run` on every configuration in signoff/ (about 25 minutes on 8 cores; pytest prints its dots, then the open items, then signoff prints one line for each group of checks as it ends, the spec and faults groups after about 15 and 10 minutes) |
+| `make test` | what CI runs: builds the sequencer and the tile, runs pytest, then `signoff run` on every configuration in signoff/ (28 to 30 minutes on 8 cores; pytest prints its dots, then the open items, then signoff prints one line for each group of checks as it ends, the spec and faults groups after about 15 and 10 minutes) |
 | `signoff sim signoff/readout.toml BENCH --corner tt_3v3_27c` | one bench at one corner while designing |
 
 ![Column output over the six frames](doc/column_frames.png)
