@@ -12,7 +12,7 @@ import numpy as np
 from benches import column_post
 from benches.model_bench import VRST_V, BenchError, includes, simulate
 from model.export_sv import IREF_A, VPRE_V
-from readout import measure, report, waveform
+from readout import measure, report, spice, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "column.spice"
@@ -28,8 +28,6 @@ LOGIC_SOURCES = {"vclk": "clk", "vreset": "rst_n", "vstart": "start", "vrange": 
 PHOTOCURRENT_SOURCE = "vphot"
 # The sequencer's inputs in the order of the deck's d_cosim instance (rtl/sequencer_cosim.sv)
 SEQUENCER_INPUTS = ["clk_d", "reset_d", "start_d", "range_d", "reads0_d", "reads1_d"]
-
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 FRAMES = column_post.FRAMES
 SAMPLE_BEFORE = column_post.SAMPLE_BEFORE
@@ -62,10 +60,10 @@ def value(token, params):
         if braced.group(1) not in params:
             raise PatternError(f"no value for {token}")
         return params[braced.group(1)]
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", token)
-    if not match:
-        raise PatternError(f"unreadable number {token!r}")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    try:
+        return spice.number(token)
+    except ValueError:
+        raise PatternError(f"unreadable number {token!r}") from None
 
 
 @dataclass

@@ -16,7 +16,7 @@ import numpy as np
 
 from benches import crossings
 from benches.crossings import revision
-from readout import measure, waveform
+from readout import measure, spice, waveform
 from readout.records import logged_figures, table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -216,11 +216,10 @@ def read_run(point):
 
 
 def spice_number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-    match = re.fullmatch(r"([-+0-9.e]+)([a-z]*)", text.strip().lower())
-    if not match:
-        raise InterfaceError(f"{text} is not a number")
-    return float(match[1]) * (scale[match[2][0]] if match[2] else 1)
+    try:
+        return spice.number(text)
+    except ValueError:
+        raise InterfaceError(f"{text} is not a number") from None
 
 
 def check_setting(deck, name, value):

@@ -4,14 +4,15 @@ import math
 import re
 import subprocess
 
+from benches import crossings
+
 
 class PrintedError(ValueError):
     pass
 
 
 def revision():
-    done = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
-    return done.stdout.strip() if done.returncode == 0 else "unknown"
+    return crossings.revision() or "unknown"
 
 
 def simulate(words, log):

@@ -333,3 +333,13 @@ def test_average_power_of_known_supplies():
     assert power == pytest.approx(3.3 * 60e-6 + 1.2 * 50e-6, rel=2e-2)
     with pytest.raises(MeasurementError):
         measure.average_power(time, [])
+
+
+def test_spice_numbers_take_scale_and_unit():
+    from readout import spice
+    assert spice.number("100meg") == pytest.approx(1e8)
+    assert spice.number("20pF") == pytest.approx(20e-12)
+    assert spice.number("1a") == pytest.approx(1e-18)
+    assert spice.number("-2.5e-3") == pytest.approx(-2.5e-3)
+    with pytest.raises(ValueError):
+        spice.number("{load_cap}")
