@@ -89,11 +89,14 @@ def command(crossing, bench):
 
 
 def simulate(crossing, bench):
-    place = folder(crossing, bench)
+    return run_logged(command(crossing, bench), folder(crossing, bench))
+
+
+def run_logged(words, place):
+    """Runs signoff sim and keeps its command, output and exit status in place/signoff.txt."""
     place.mkdir(parents=True, exist_ok=True)
     printed = place / "signoff.txt"
     printed.unlink(missing_ok=True)
-    words = command(crossing, bench)
     done = subprocess.run(words, capture_output=True, text=True)
     printed.write_text(f"$ {' '.join(words)}\n{done.stdout}{done.stderr}exit {done.returncode}\n")
     return f"{place}: exit {done.returncode}"

@@ -143,13 +143,7 @@ def command(point):
 
 
 def simulate(point):
-    point.folder.mkdir(parents=True, exist_ok=True)
-    printed = point.folder / "signoff.txt"
-    printed.unlink(missing_ok=True)
-    words = command(point)
-    done = subprocess.run(words, capture_output=True, text=True)
-    printed.write_text(f"$ {' '.join(words)}\n{done.stdout}{done.stderr}exit {done.returncode}\n")
-    return f"{point.folder}: exit {done.returncode}"
+    return crossings.run_logged(command(point), point.folder)
 
 
 # Reading a run
