@@ -101,12 +101,12 @@ def mismatch_header(folder, seed):
     return path
 
 
-def plate_names(netlist):
+def plate_names(netlist, tile="xtile"):
     """Low-gain plates of the tile's 16 pixels. Magic's extraction names them
     xp00_lg and so on, the schematic xp00.lg."""
     text = Path(netlist).read_text().lower()
     joint = "_" if "xp00_lg" in text else "."
-    return [f"xtile.xp{row}{col}{joint}lg" for row in range(4) for col in range(4)]
+    return [f"{tile}.xp{row}{col}{joint}lg" for row in range(4) for col in range(4)]
 
 
 # Block runs

@@ -1,5 +1,6 @@
-* High-gain CDS read noise estimate from .noise plus sampled kT/C
-.include benches/detector.spice
+* High-gain CDS read noise estimate from .noise plus sampled kT/C: the sampling and read
+* configurations. The noise bench (benches/noise_bench.py) runs this deck after its own
+* reset capture run, which sets the pedestal and the column level below.
 
 * Supplies and references
 vsupply vdd 0 {vdd}
@@ -31,14 +32,14 @@ roff off_source off 1k
 * sources. The inductors are open at every analysed frequency (the LC corner is
 * below 0.05 Hz), so no reset switch or solver conductance sets the noise there.
 * The integration nodes of row 1 sit the reset pedestal above vrst, as they do
-* after the reset, so the off reset PMOS leaks and makes its noise. 33.2 mV is the
-* largest pedestal of the column bench (ff, signoff sim with the extracted tile).
+* after the reset, so the off reset PMOS leaks and makes its noise. The pedestal
+* and the column level are those of the capture run at the same corner, just
+* before the reset hold opens.
 * The low-gain plates stay at vrst because they float on their MIM and do not
 * follow the pedestal.
-.param pedestal = 33.2m
 vnode_level node_level 0 {2.6 + pedestal}
 vplate_level plate_level 0 2.6
-vcolumn_level column_level 0 1.43
+vcolumn_level column_level 0 {column_v}
 
 * Sampling: pixel (1,1) of the drawn tile selected, reset off, high gain, shr closed
 * onto the reset hold. Row 1's other pixels are held and loaded the same way, with
@@ -54,23 +55,8 @@ lsample_int node_level sample_int 1e15
 lsample_int10 node_level sample10 1e15
 lsample_int12 node_level sample12 1e15
 lsample_int13 node_level sample13 1e15
-* Every low-gain plate floats behind its open range switch, so each is held too.
-lsample_clg00 plate_level xsample_tile.xp00.lg 1e15
-lsample_clg01 plate_level xsample_tile.xp01.lg 1e15
-lsample_clg02 plate_level xsample_tile.xp02.lg 1e15
-lsample_clg03 plate_level xsample_tile.xp03.lg 1e15
-lsample_clg10 plate_level xsample_tile.xp10.lg 1e15
-lsample_clg11 plate_level xsample_tile.xp11.lg 1e15
-lsample_clg12 plate_level xsample_tile.xp12.lg 1e15
-lsample_clg13 plate_level xsample_tile.xp13.lg 1e15
-lsample_clg20 plate_level xsample_tile.xp20.lg 1e15
-lsample_clg21 plate_level xsample_tile.xp21.lg 1e15
-lsample_clg22 plate_level xsample_tile.xp22.lg 1e15
-lsample_clg23 plate_level xsample_tile.xp23.lg 1e15
-lsample_clg30 plate_level xsample_tile.xp30.lg 1e15
-lsample_clg31 plate_level xsample_tile.xp31.lg 1e15
-lsample_clg32 plate_level xsample_tile.xp32.lg 1e15
-lsample_clg33 plate_level xsample_tile.xp33.lg 1e15
+* Every low-gain plate floats behind its open range switch, so the noise bench holds
+* each on plate_level too, named as the tile's netlist names them.
 isample_probe 0 sample_int dc 0 ac 1
 xsample_load sample_col vbn vbc 0 column_load
 xsample_load0 sample_col0 vbn vbc 0 column_load
@@ -183,4 +169,3 @@ ac dec 20 10 2g
 write transfer_vpre.raw v(xsample_cds.hr) v(read_pad) v(precharge_bus)
 
 .endc
-.end

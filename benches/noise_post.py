@@ -1,6 +1,5 @@
-"""High-gain read noise estimate from the noise bench's spectra, for plain CDS and Fowler-N."""
+"""High-gain read noise estimate from the noise deck's spectra and the reset capture, for plain CDS and Fowler-N."""
 
-import os
 from pathlib import Path
 
 import numpy as np
@@ -309,7 +308,7 @@ class Bench:
     """Spectra of one noise run, grouped by device and kind, in V^2/Hz at the
     reset hold (sampling) and at the pad (read)."""
 
-    def __init__(self, run, start, figures, follower_at, reset_at):
+    def __init__(self, run, start, figures, follower_at, reset_at, reset_residual_e):
         self.freq, sample = load_raw(run / f"noise_sample_{start}.raw")
         self.read_freq, read = load_raw(run / f"noise_read_{start}.raw")
         precharge_freq, precharge = load_raw(run / "noise_precharge.raw")
@@ -345,12 +344,17 @@ class Bench:
         # the bus precharge frozen before each read, at the pad
         self.precharge_v = frozen_rms(precharge_freq, total_psd(precharge)) * (1 - self.share) * self.buffer_gain
 
+        # The reset's kT/C that the reset hold misses against the signal hold. The capture
+        # run times the first reset sample alone, and its share is kept for Fowler rows too.
+        self.reset_residual_e = reset_residual_e
+
     def parts(self, weigh_hold, weigh_read, reads):
         """Every part in e- rms, given the weighting of the hold and of the read
         spectra and the samples in a group. The precharge is a new kT/C at each read."""
         parts = {name: weigh_hold(self.freq, psd) / self.hold_v_per_e for name, psd in self.sample.items()}
         parts |= {name: weigh_read(self.read_freq, psd) / self.out_v_per_e for name, psd in self.read.items()}
         parts["select_precharge"] = np.sqrt(2 / reads) * self.precharge_v / self.out_v_per_e
+        parts["reset"] = self.reset_residual_e
         return parts
 
     def kinds_e(self, weigh_hold, weigh_read):
@@ -375,12 +379,13 @@ class Bench:
 
 
 def shares(parts):
-    """The five shares and the total from the parts, in e- rms."""
+    """The six shares and the total from the parts, in e- rms."""
     def quadrature(prefix):
         return float(np.sqrt(sum(value**2 for name, value in parts.items() if name.startswith(prefix))))
 
     result = {"follower_thermal": parts["follower_thermal"], "follower_flicker": parts["follower_flicker"],
-              "holds": quadrature("holds_"), "select": quadrature("select_"), "buffer": quadrature("buffer_")}
+              "holds": quadrature("holds_"), "select": quadrature("select_"), "buffer": quadrature("buffer_"),
+              "reset": parts["reset"]}
     return float(np.sqrt(sum(value**2 for value in result.values()))), result
 
 
@@ -445,7 +450,8 @@ def report_model(bench, timing, plain, fowler):
     kinds = bench.kinds_e(*plain_weights(timing))
     for name, value in kinds.items():
         report.figure(name, value)
-    parts = noise_model.parts_from_figures(kinds | {"select_precharge_e": plain["select_precharge"]})
+    parts = noise_model.parts_from_figures(kinds | {"select_precharge_e": plain["select_precharge"],
+                                                     "noise_reset_e": plain["reset"]})
     one = noise_model.SideInstants.of(row_instants(timing))
     for reads, (instants, bench_total) in fowler.items():
         model_total = noise_model.read_noise_at(parts, one, noise_model.SideInstants.of(instants))
@@ -474,21 +480,22 @@ def report_supplies(run, bench, timing, fowler):
         report.figure(f"{source}_allowed_{unit_name}", min(allowed))
 
 
-def main():
-    run = Path(os.environ["SIGNOFF_DIR"])
-    figures = deck_figures(run / "run.log")
+def estimate(run, log, netlist, temp_c, capture):
+    """Every figure of the noise bench from the deck's log and spectra in `run` and
+    the capture run at the same corner."""
+    figures = deck_figures(log)
 
     # rppd must make its thermal noise, or the buffer share reads low
-    temp_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    temp_k = temp_c + 273.15
     rppd_ratio = figures["rppd_psd"] / (4 * measure.BOLTZMANN * temp_k * figures["rppd_ohm"])
     if not 0.95 < rppd_ratio < 1.05:
         raise NoiseError(f"rppd noise is {rppd_ratio:.3f} of 4kTR")
 
-    netlist = run / "cells.spice"
     follower_at, reset_at = follower_key(netlist), reset_key(netlist)
     timing = row_timing()
-    bench = Bench(run, "10hz", figures, follower_at, reset_at)
-    high_start = Bench(run, "100hz", figures, follower_at, reset_at)
+    reset_residual_e = capture.residual_e(temp_c)
+    bench = Bench(run, "10hz", figures, follower_at, reset_at, reset_residual_e)
+    high_start = Bench(run, "100hz", figures, follower_at, reset_at, reset_residual_e)
 
     # An estimate: ngspice has no periodic noise analysis, so the sampled circuit is
     # solved as its sampling and read configurations, each weighted by the sampling
@@ -507,6 +514,10 @@ def main():
     report.figure("chain_gain_uv_e", bench.out_v_per_e * 1e6)
     report.figure("rppd_noise_ratio", rppd_ratio)
     report.figure("node_pedestal_mv", figures["node_pedestal_mv"])
+    report.figure("reset_capture_ratio", capture.ratio)
+    report.figure("reset_residual_share_pct", 100 * capture.residual_share)
+    report.figure("node_release_ff", 1e15 * capture.node_f)
+    report.figure("reset_ktc_e", capture.ktc_e(temp_c))
     report.figure("node_leak_fa", figures["node_leak_fa"])
     report.figure("cds_interval_us", 1e6 * timing.cds_interval_s)
     report.figure("read_interval_us", 1e6 * timing.read_interval_s)
@@ -520,7 +531,3 @@ def main():
     fowler = report_fowler(bench, timing)
     report_model(bench, timing, plain, fowler)
     report_supplies(run, bench, timing, fowler)
-
-
-if __name__ == "__main__":
-    report.run(main)

@@ -180,11 +180,11 @@ def write_records(run, folder):
         (target / "model_parameters.json").write_text(
             json.dumps({key: corner.parameters[key] for key in MODEL_KEYS}, indent=1) + "\n")
     where, _ = sweeps.noise_figures(run)
-    log = Path(run, "spec", "noise", where, "post.log")
+    log = Path(run, "spec", "noise", where, "command.log")
     kept = [line for line in log.read_text().splitlines() if line.split("=")[0].strip() in NOISE_FIGURES]
     target = Path(folder, "spec", "noise", where)
     target.mkdir(parents=True, exist_ok=True)
-    (target / "post.log").write_text("\n".join(kept) + "\n")
+    (target / "command.log").write_text("\n".join(kept) + "\n")
 
 
 def main(argv):

@@ -23,7 +23,9 @@ class NoiseModelError(ValueError):
 @dataclass(frozen=True)
 class Part:
     """One share of the read noise as the noise bench gives it for plain CDS, in
-    e- rms, split by kind, with the flicker density at 1 Hz in e-^2/Hz."""
+    e- rms, split by kind, with the flicker density at 1 Hz in e-^2/Hz. A frozen
+    share is the same at any instants: the reset's kT/C that the reset hold misses
+    against the signal hold."""
 
     name: str
     side: str
@@ -31,6 +33,7 @@ class Part:
     flicker_e: float
     flicker_1hz_e2: float
     integrating_e: float
+    frozen_e: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -116,10 +119,11 @@ def fit_band(variance_e2, flicker_1hz_e2, reset_s, signal_s):
 
 def parts_from_figures(figures):
     """Parts from the noise bench's figures: <share>_<kind>_e and
-    <share>_flicker_1hz_e2 for each share, and select_precharge_e, the bus
-    precharge's kT/C, which is white as each read takes a new one."""
+    <share>_flicker_1hz_e2 for each share, select_precharge_e, the bus
+    precharge's kT/C, which is white as each read takes a new one, and
+    noise_reset_e, the reset's kT/C left in CDS, which is frozen."""
     names = [f"{share}_{kind}_e" for share in SIDES for kind in KINDS]
-    names += [f"{share}_flicker_1hz_e2" for share in SIDES] + ["select_precharge_e"]
+    names += [f"{share}_flicker_1hz_e2" for share in SIDES] + ["select_precharge_e", "noise_reset_e"]
     missing = [name for name in names if name not in figures]
     if missing:
         raise NoiseModelError(f"no {', '.join(missing)}")
@@ -132,6 +136,7 @@ def parts_from_figures(figures):
             white = math.hypot(white, figures["select_precharge_e"])
         parts.append(Part(share, side, white, figures[f"{share}_flicker_e"], figures[f"{share}_flicker_1hz_e2"],
                           figures[f"{share}_integrating_e"]))
+    parts.append(Part("reset", "hold", 0.0, 0.0, 0.0, 0.0, frozen_e=figures["noise_reset_e"]))
     return parts
 
 
@@ -139,7 +144,7 @@ def part_at(part, plain, instants):
     """Variance of one part, in e-^2, at other instants. `plain` holds the
     instants at which the bench gave the part."""
     before, after = plain.side(part.side), instants.side(part.side)
-    variance = part.white_e**2 * white_law(*after) / white_law(*before)
+    variance = part.frozen_e**2 + part.white_e**2 * white_law(*after) / white_law(*before)
     variance += part.integrating_e**2 * walk_law(*after) / walk_law(*before)
     if part.flicker_e > 0:
         band = fit_band(part.flicker_e**2, part.flicker_1hz_e2, *before)

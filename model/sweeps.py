@@ -32,7 +32,8 @@ HOLD_SIDE_UM = mismatch.HOLD_SIDE_UM
 PRECHARGE_V = 0.5
 
 # Shares of the noise bench, which the model takes as they are
-SHARES = ("noise_follower_thermal_e", "noise_follower_flicker_e", "noise_holds_e", "noise_select_e", "noise_buffer_e")
+SHARES = ("noise_follower_thermal_e", "noise_follower_flicker_e", "noise_holds_e", "noise_select_e", "noise_buffer_e",
+          "noise_reset_e")
 
 # Read noise against samples a group and integration time (last reset sample to
 # first signal sample)
@@ -81,7 +82,7 @@ def find_corners(run):
 
 
 def noise_figures(run):
-    logs = sorted(Path(run).glob("spec/noise/*/post.log"))
+    logs = sorted(Path(run).glob("spec/noise/*/command.log"))
     if len(logs) != 1:
         raise SweepError(f"{run}: {len(logs)} noise bench logs")
     figures = logged_figures(logs[0])

@@ -149,6 +149,15 @@ def test_white_share_falls_as_one_over_root_n():
         assert noise.shares_at([white], PLAIN, FOWLER4)["test"] == pytest.approx(3.0)
 
 
+def test_frozen_share_stays_at_any_instants():
+    frozen = noise.Part("test", "hold", 0.0, 0.0, 0.0, 0.0, frozen_e=2.0)
+    longer = noise.SideInstants((5e-6,), (101e-6,), (34e-6,), (39e-6,))
+    for instants in (PLAIN, FOWLER4, longer):
+        assert noise.shares_at([frozen], PLAIN, instants)["test"] == pytest.approx(2.0)
+    both = noise.Part("test", "hold", 6.0, 0.0, 0.0, 0.0, frozen_e=2.0)
+    assert noise.shares_at([both], PLAIN, FOWLER4)["test"] == pytest.approx(math.sqrt(9.0 + 4.0))
+
+
 def test_integrating_share_grows_as_the_root_of_the_interval():
     assert noise.walk_law((5e-6,), (29e-6,)) == pytest.approx(24e-6)
     longer = noise.SideInstants((5e-6,), (101e-6,), (34e-6,), (39e-6,))
@@ -192,9 +201,11 @@ def test_parts_from_the_bench_figures():
     figures = {f"{share}_{kind}_e": 1.0 for share in noise.SIDES for kind in noise.KINDS}
     figures |= {f"{share}_flicker_1hz_e2": 0.5 for share in noise.SIDES}
     figures["select_precharge_e"] = 1.0
+    figures["noise_reset_e"] = 0.3
     parts = {item.name: item for item in noise.parts_from_figures(figures)}
     assert parts["select"].white_e == pytest.approx(math.sqrt(2))
     assert parts["buffer"].side == "read" and parts["holds"].side == "hold"
+    assert parts["reset"].frozen_e == 0.3 and parts["reset"].white_e == 0.0
     del figures["holds_integrating_e"]
     with pytest.raises(noise.NoiseModelError):
         noise.parts_from_figures(figures)
@@ -333,7 +344,8 @@ def test_read_noise_sweep_from_the_bench_figures():
     timing = RowTiming(tick_s=TICK, levels=levels, idle=idle)
     figures = {f"{share}_{kind}_e": 0.0 for share in noise.SIDES for kind in noise.KINDS}
     figures |= {f"{share}_flicker_1hz_e2": 0.0 for share in noise.SIDES}
-    figures |= {"select_precharge_e": 0.0, "buffer_white_e": 4.0, "holds_integrating_e": 3.0, "holds_dark_e": 1.0}
+    figures |= {"select_precharge_e": 0.0, "noise_reset_e": 0.0, "buffer_white_e": 4.0, "holds_integrating_e": 3.0,
+                "holds_dark_e": 1.0}
     sweep = {integration: (totals, currents, dark) for integration, totals, currents, dark
              in sweeps.read_noise_sweep(figures, timing)}
     totals, currents, dark = sweep[24e-6]

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from benches import noise_post, sequence
+from benches.capture import Capture
 from benches.noise_post import NoiseError
 from benches.sequence import SequenceError
 from readout import measure
@@ -35,15 +36,15 @@ def test_failed_sequencer_trace_stops_the_estimate(monkeypatch, tmp_path):
     figures = {"c0_ff": 15, "sample_gain": 0.8, "read_cap_pf": 5, "bus_cap_pf": 0.6, "buffer_gain": 1,
                "rppd_ohm": ohm, "rppd_psd": 4 * measure.BOLTZMANN * 300 * ohm, "node_pedestal_mv": 67.2,
                "node_leak_fa": 21.0}
-    (tmp_path / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+    (tmp_path / "noise.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
     shutil.copy(CASES + "tile_schematic.spice", tmp_path / "cells.spice")
     broken = tmp_path / "sequencer.sv"
     broken.write_text("module sequencer(;\n")
     monkeypatch.setattr(sequence, "RTL", broken)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_TEMP", str(300 - 273.15))
+    found = Capture(charge_e=1000, node_step_v=-8e-3, reset_step_v=-6e-3, signal_step_v=-6.1e-3,
+                    pedestal_v=30e-3, column_v=1.4)
     with pytest.raises(SequenceError):
-        noise_post.main()
+        noise_post.estimate(tmp_path, tmp_path / "noise.log", tmp_path / "cells.spice", 300 - 273.15, found)
 
 
 def test_reset_device_joins_int11_to_vrst():
