@@ -36,14 +36,14 @@ Xdet det com phot detector
 Cdet_extra det com {detector_extra_cap}
 
 * Photocurrent pulses, one a frame, each wholly inside the integrate step
-* (5 us to 25 us of its row) from 8 us to 20 us, with 100 ns edges. Rows start
-* at 30.25 us + k * 39 us. The amplitudes give 0, 6, 2, 0, 200 and 60 ke- in
-* 12 us at 1 nA per volt on phot.
+* (9.5 us to 25 us of its row) from 10 us to 22 us, with 100 ns edges. Rows
+* start at 30.25 us + k * 43.5 us. The amplitudes give 0, 6, 2, 0, 200 and 60 ke-
+* in 12 us at 1 nA per volt on phot.
 Vphot phot_src 0 pwl(0 0
-+ 77.25u 0 77.35u 0.080109 89.25u 0.080109 89.35u 0
-+ 116.25u 0 116.35u 0.026703 128.25u 0.026703 128.35u 0
-+ 194.25u 0 194.35u 2.670294 206.25u 2.670294 206.35u 0
-+ 233.25u 0 233.35u 0.801088 245.25u 0.801088 245.35u 0)
++ 83.75u 0 83.85u 0.080109 95.75u 0.080109 95.85u 0
++ 127.25u 0 127.35u 0.026703 139.25u 0.026703 139.35u 0
++ 214.25u 0 214.35u 2.670294 226.25u 2.670294 226.35u 0
++ 257.75u 0 257.85u 0.801088 269.75u 0.801088 269.85u 0)
 Rphot phot_src phot 1k
 
 * Sequencer inputs, all at vddd through 1 kohm
@@ -56,7 +56,7 @@ Vclk clk_src 0 pulse(0 {vddd} 250n 5n 5n 245n 500n)
 Rclk clk_src clk_a 1k
 Vreset reset_src 0 pwl(0 0 3u 0 3.005u {vddd})
 Rreset reset_src reset_a 1k
-Vstart start_src 0 pwl(0 0 30u 0 30.005u {vddd} 238u {vddd} 238.005u 0)
+Vstart start_src 0 pwl(0 0 30u 0 30.005u {vddd} 250u {vddd} 250.005u 0)
 Rstart start_src start_a 1k
 Vrange range_src 0 pwl(0 0 128u 0 128.005u {vddd})
 Rrange range_src range_a 1k
@@ -118,7 +118,7 @@ save v(out) v(phot) v(vdd) v(vddd) v(xcolumn.colr) v(xcolumn.cols) v(xcolumn.shr
 * 0.19 mV at most and the dark offset by 2 uV (column bench at the three
 * corners and one mismatch sample at tt, extracted tile).
 set xtrtol=2
-tran 20n 265u uic
+tran 20n 292u uic
 set wr_singlescale
 set wr_vecnames
 wrdata column.txt v(out) v(phot) v(xcolumn.colr) v(xcolumn.cols) v(xcolumn.shr) v(xcolumn.shs)

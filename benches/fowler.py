@@ -58,6 +58,12 @@ def row_instants(timing):
                     seconds(reset_pre), seconds(signal_pre))
 
 
+# A further sample of a Fowler group settles the hold from about 6% off its level,
+# after a read, so it is shorter than the first samples of a row, which start from
+# the cleared hold.
+FURTHER_SAMPLE_TICKS = 8
+
+
 def fowler_row(timing, reads, integration_s=None):
     """A row of `reads` samples a group, laid out from the sequencer's one-sample row,
     for integration times that the RTL's trace does not run. rs stays high through
@@ -66,7 +72,8 @@ def fowler_row(timing, reads, integration_s=None):
     After the first reset sample, each further reset sample follows a read of the
     reset hold. After integration come the first signal sample, the reads of both
     holds as in the one-sample row, then each further signal sample with a read of
-    the signal hold. Reads and samples take their lengths from the one-sample row.
+    the signal hold. Reads take their length from the one-sample row, and each
+    further sample FURTHER_SAMPLE_TICKS.
     `integration_s` replaces the time from the last reset sample's end to the first
     signal sample's end (the CDS interval of the one-sample row).
     """
@@ -94,7 +101,7 @@ def fowler_row(timing, reads, integration_s=None):
         return block
 
     def sample(name):
-        return segment(signal_end - signal_start + 1, **{name: (0, None)})
+        return segment(FURTHER_SAMPLE_TICKS, **{name: (0, None)})
 
     def read(select):
         return segment(read_ticks + 2, pre=(0, 1), **{select: (2, None)})

@@ -23,12 +23,12 @@ Ccom com 0 10p
 Xdet det com phot detector
 
 * Photocurrent pulses of 6 ke- in 12 us, each wholly inside its row's integrate step
-* Rows start at 30.25 us and 69.25 us (plain CDS, 39 us each), then at 108.25 us
-* and 201.25 us (Fowler-4, 93 us each). The integrate step spans 5 us to 25 us of a
-* plain row and 32 us to 52 us of a Fowler-4 row.
+* Rows start at 30.25 us and 73.75 us (plain CDS, 43.5 us each), then at 117.25 us
+* and 214.75 us (Fowler-4, 97.5 us each). The integrate step spans 9.5 us to 25 us
+* of a plain row and 36.5 us to 52 us of a Fowler-4 row.
 Vphot phot_src 0 pwl(0 0
-+ 77.25u 0 77.35u 0.080109 89.25u 0.080109 89.35u 0
-+ 236.25u 0 236.35u 0.080109 248.25u 0.080109 248.35u 0)
++ 83.75u 0 83.85u 0.080109 95.75u 0.080109 95.85u 0
++ 252.75u 0 252.85u 0.080109 264.75u 0.080109 264.85u 0)
 Rphot phot_src phot 1k
 
 * Sequencer inputs, all at vddd through 1 kohm
@@ -80,7 +80,7 @@ Cload out 0 20p
 save v(out) v(phot) v(xcolumn.colr) v(xcolumn.cols) v(xcolumn.shr) v(xcolumn.shs) v(xcolumn.rs) v(det)
 * step and trtol as in the column bench
 set xtrtol=2
-tran 20n 295u uic
+tran 20n 313u uic
 set wr_singlescale
 set wr_vecnames
 wrdata fowler.txt v(out) v(phot) v(xcolumn.colr) v(xcolumn.cols) v(xcolumn.shr) v(xcolumn.shs)

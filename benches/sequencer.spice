@@ -86,7 +86,7 @@ Xc_lg lg 0 cparasitic c=5f
 .control
 save v(rs) v(rst_n) v(shr) v(shr_n) v(shs) v(colr) v(colr_n) v(cols) v(cols_n) v(pre) v(pre_n)
 + v(lg) v(lg_n) v(rs_l) v(shr_l) v(shs_n) v(rs_n) v(vdd) v(vddd) i(Vvdd) i(Vvddd)
-tran 1n 42u
+tran 1n 46.5u
 
 * Thresholds
 let half = v(vdd)[0] / 2
@@ -97,7 +97,7 @@ meas tran t0 when v(rs)=$&half rise=1
 let row_from = t0 - 0.1u
 * past the hold clear of tick 2
 let read_from = t0 + 1.2u
-let row_to = t0 + 39.1u
+let row_to = t0 + 43.6u
 
 * Edges of each line
 * Every edge is searched from just before the row, because the d_cosim outputs read 0
@@ -171,7 +171,7 @@ let lg_off_us = (lg_off - t0) * 1e6
 compose measured values $&rs_off_us $&rst_n_on_us $&rst_n_off_us $&shr_on_us $&shr_open_us
 + $&shs_on_us $&shs_open_us $&pre_on_us $&pre_off_us $&colr_on_us $&colr_off_us
 + $&pre2_on_us $&pre2_off_us $&cols_on_us $&cols_off_us $&lg_on_us $&lg_off_us
-compose ideal values 29.5 0 1.5 1.0 5.0 25.0 29.0 29.0 29.5 30.0 34.0 34.0 34.5 35.0 39.0 0 39.0
+compose ideal values 34.0 0 3.5 1.0 9.5 25.0 33.5 33.5 34.0 34.5 38.5 38.5 39.0 39.5 43.5 0 43.5
 let tick_error_ns = vecmax(abs(measured - ideal)) * 1e3
 
 * Precharge hand-over, from the later pre edge to the earlier colr or cols edge
@@ -197,9 +197,9 @@ let ls_shr_fall_ns = (shr_off - shr_in_fall) * 1e9
 let ls_skew_on_ns = (shr_n_on - shr_on) * 1e9
 let ls_skew_off_ns = (shr_n_off - shr_off) * 1e9
 
-* Power at one row every 39 us
-let row_power_vdd_uw = -charge_vdd * v(vdd)[0] / 39u * 1e6
-let row_power_vddd_uw = -charge_vddd * v(vddd)[0] / 39u * 1e6
+* Power at one row every 43.5 us
+let row_power_vdd_uw = -charge_vdd * v(vdd)[0] / 43.5u * 1e6
+let row_power_vddd_uw = -charge_vddd * v(vddd)[0] / 43.5u * 1e6
 
 echo "rs_off_us = $&rs_off_us"
 echo "rst_n_on_us = $&rst_n_on_us"

@@ -8,7 +8,7 @@
 // latches range and reads, rows follow back to back while start stays high, and every
 // output comes straight from a flop to keep glitches off the level shifters.
 module sequencer #(
-    parameter int INTEGRATE_TICKS = 40
+    parameter int INTEGRATE_TICKS = 31
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -26,11 +26,12 @@ module sequencer #(
 );
 
     // The two hold openings set the CDS interval, and the last read sets the row
-    // time. With 40 integration ticks they are 48 and 78 ticks, 24 us and 39 us at 2 MHz.
+    // time. With 31 integration ticks they are 48 and 87 ticks, 24 us and 43.5 us at 2 MHz.
     // Each further Fowler sample adds a group of 18 ticks before the integration and
-    // another after the signal sample, so a row of N = 8 takes 330 ticks.
-    localparam int RESET_HOLD_OPENS  = 10;
-    localparam int CDS_TICKS         = INTEGRATE_TICKS + 8;
+    // another after the signal sample, so a row of N = 8 takes 339 ticks.
+    localparam int SAMPLE_TICKS      = 17;
+    localparam int RESET_HOLD_OPENS  = 2 + SAMPLE_TICKS;
+    localparam int CDS_TICKS         = INTEGRATE_TICKS + SAMPLE_TICKS;
     localparam int SIGNAL_HOLD_OPENS = RESET_HOLD_OPENS + CDS_TICKS;
     localparam int ROW_TICKS         = SIGNAL_HOLD_OPENS + 2 * (1 + 1 + 8);
     localparam int GROUP_TICKS       = 8 + 1 + 1 + 8;
@@ -41,7 +42,8 @@ module sequencer #(
     typedef logic [4:0]            slot_t;
 
     // Last tick of each step in a row of N = 1. The reset sample begins after the
-    // clear and overlaps the reset from tick 3 to its release at the end of tick 7.
+    // clear, overlaps the reset from tick 3 to its release at the end of tick 7 and
+    // stays closed 12 ticks after it. The first signal sample is as long, 17 ticks.
     localparam tick_t CLEAR         = 2;
     localparam tick_t RESET_END     = 7;
     localparam tick_t SHR_END       = tick_t'(RESET_HOLD_OPENS);
@@ -140,6 +142,14 @@ module sequencer #(
     // earlier, int would float while the column still rose, and the follower's gate would
     // carry that rise onto it as a pedestal of about 100 mV. Had the release shared the
     // clear's edge, the level left on int would depend on which level shifter switched first.
+    //
+    // The reset hold stays closed 12 ticks after the release. The release freezes the
+    // reset's kT/C on int, and the follower moves the 8 pF hold after it with a time
+    // constant of about 1 us at ss and 85 C, so the hold must take all of that step for
+    // the noise to cancel. Both first samples last 17 ticks from the cleared hold, so the
+    // follower pulls both up from vpre equally far and the slow end of that rise leaves
+    // no offset between them. Fowler groups re-sample for 8 ticks only, because a read
+    // leaves the hold just 6% of the way to vpre.
     //
     // Row select is held one tick past the last signal sample, through the precharge tick
     // after it. A hold must open while the pixel still drives the column, because once rs

@@ -17,16 +17,12 @@
 // | 6   |          | pre       |
 // | 7   |          | lg        |
 /* verilator lint_off ASCRANGE */
-module sequencer_cosim #(
-    parameter int INTEGRATE_TICKS = 40
-) (
+module sequencer_cosim (
     input  wire [0:5] inputs,
     output wire [0:7] outputs
 );
 
-    sequencer #(
-        .INTEGRATE_TICKS(INTEGRATE_TICKS)
-    ) core (
+    sequencer core (
         .clk      (inputs[0]),
         .rst_n    (inputs[1]),
         .start    (inputs[2]),

@@ -17,8 +17,9 @@ def row_of(ticks, runs):
     return sequence.RowTiming(tick_s=TICK, levels=levels, idle=idle)
 
 
-# the sequencer's row: clear in tick 2, reset sample ends with tick 10, signal
-# sample with tick 58, reads end with ticks 68 and 78
+# a one-sample row shaped as the sequencer's, with a shorter reset sample: clear in
+# tick 2, reset sample ends with tick 10, signal sample with tick 58, reads end with
+# ticks 68 and 78
 ONE_SAMPLE = [("rs", 1, 59), ("rst_n_pix", 1, 3), ("pre", 2, 2), ("colr", 2, 2), ("cols", 2, 2),
               ("shr", 3, 10), ("shs", 51, 58), ("pre", 59, 59), ("colr", 61, 68), ("pre", 69, 69),
               ("cols", 71, 78)]

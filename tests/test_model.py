@@ -128,7 +128,7 @@ def test_forward_current_clamps_the_ramp():
 # Read noise against the sampling instants
 
 TICK = 0.5e-6
-# one-sample row and Fowler-4 of the sequencer, in ticks: hold openings, then reads
+# a one-sample row and its Fowler-4 row, in ticks: hold openings, then reads
 PLAIN = noise.SideInstants((5e-6,), (29e-6,), (34e-6,), (39e-6,))
 FOWLER4 = noise.SideInstants(*(tuple(TICK * tick for tick in ticks) for ticks in (
     (10, 28, 46, 64), (112, 140, 158, 176), (20, 38, 56, 122), (132, 150, 168, 186))))

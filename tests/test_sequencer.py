@@ -26,14 +26,14 @@ def timing():
 
 
 def test_row_and_cds_interval(timing):
-    assert timing.row_ticks == 78
+    assert timing.row_ticks == 87
     assert timing.tick_s == pytest.approx(0.5e-6)
     assert timing.cds_ticks == 48
     assert timing.cds_interval_s == pytest.approx(24e-6)
 
 
 def test_read_interval(timing):
-    assert (timing.final_tick("colr"), timing.final_tick("cols")) == (68, 78)
+    assert (timing.final_tick("colr"), timing.final_tick("cols")) == (77, 87)
     assert timing.read_ticks == 10
     assert timing.read_interval_s == pytest.approx(5e-6)
 
@@ -67,7 +67,7 @@ def test_reset_sample_closes_while_the_reset_clamps(timing):
 def test_low_gain_row_latches_range():
     low = row_timing(low_gain=True)
     assert low.levels["lg"].all() and not low.idle["lg"]
-    assert low.row_ticks == 78
+    assert low.row_ticks == 87
 
 
 # Fowler-N rows
@@ -83,16 +83,16 @@ def test_fowler_row_length_and_samples(fowler, reads):
     samples = 1 << reads
     timing = fowler[reads]
     assert timing.samples == samples
-    assert timing.row_ticks == 78 + 36 * (samples - 1)
+    assert timing.row_ticks == 87 + 36 * (samples - 1)
     assert len(timing.reads_s("reset")) == len(timing.reads_s("signal")) == samples
 
 
 def test_plain_row_instants(fowler):
     timing = fowler[0]
-    assert timing.hold_opens_s("reset") == pytest.approx((5.0e-6,))
-    assert timing.hold_opens_s("signal") == pytest.approx((29.0e-6,))
-    assert timing.reads_s("reset") == pytest.approx((34.0e-6,))
-    assert timing.reads_s("signal") == pytest.approx((39.0e-6,))
+    assert timing.hold_opens_s("reset") == pytest.approx((9.5e-6,))
+    assert timing.hold_opens_s("signal") == pytest.approx((33.5e-6,))
+    assert timing.reads_s("reset") == pytest.approx((38.5e-6,))
+    assert timing.reads_s("signal") == pytest.approx((43.5e-6,))
     assert timing.hold_opens_s("signal")[0] - timing.hold_opens_s("reset")[0] == pytest.approx(
         timing.cds_interval_s)
     assert timing.reads_s("signal")[0] - timing.reads_s("reset")[0] == pytest.approx(timing.read_interval_s)
@@ -100,16 +100,16 @@ def test_plain_row_instants(fowler):
 
 def test_fowler_4_instants(fowler):
     timing = fowler[2]
-    assert timing.hold_open_ticks("reset") == (10, 28, 46, 64)
-    assert timing.hold_opens_s("reset") == pytest.approx((5e-6, 14e-6, 23e-6, 32e-6))
+    assert timing.hold_open_ticks("reset") == (19, 37, 55, 73)
+    assert timing.hold_opens_s("reset") == pytest.approx((9.5e-6, 18.5e-6, 27.5e-6, 36.5e-6))
     assert np.diff(timing.hold_opens_s("reset")) == pytest.approx([9e-6] * 3)
 
     # The reads of both holds after the first signal sample put 14 us between the
     # first two signal samples, and 9 us between the others.
-    assert timing.hold_opens_s("signal") == pytest.approx((56e-6, 70e-6, 79e-6, 88e-6))
+    assert timing.hold_opens_s("signal") == pytest.approx((60.5e-6, 74.5e-6, 83.5e-6, 92.5e-6))
     assert np.diff(timing.hold_opens_s("signal")) == pytest.approx([14e-6, 9e-6, 9e-6])
-    assert timing.reads_s("reset") == pytest.approx((10e-6, 19e-6, 28e-6, 61e-6))
-    assert timing.reads_s("signal") == pytest.approx((66e-6, 75e-6, 84e-6, 93e-6))
+    assert timing.reads_s("reset") == pytest.approx((14.5e-6, 23.5e-6, 32.5e-6, 65.5e-6))
+    assert timing.reads_s("signal") == pytest.approx((70.5e-6, 79.5e-6, 88.5e-6, 97.5e-6))
 
 
 @pytest.mark.parametrize("reads", [1, 2, 3])
@@ -145,7 +145,7 @@ def test_fowler_row_hazards(fowler, reads):
 def test_low_gain_fowler_row():
     low = row_timing(low_gain=True, reads=3)
     assert low.levels["lg"].all()
-    assert low.row_ticks == 330
+    assert low.row_ticks == 339
 
 
 # Integration time. INTEGRATE_TICKS sets the CDS interval at synthesis, and the row
@@ -165,10 +165,10 @@ def test_integration_ticks_move_only_the_signal_side(fowler, ticks, reads):
     timing = row_timing(reads=reads, integrate_ticks=ticks)
     default = fowler[reads]
     assert timing.samples == samples
-    assert timing.row_ticks == 38 + ticks + 36 * (samples - 1)
+    assert timing.row_ticks == 56 + ticks + 36 * (samples - 1)
     assert timing.hold_open_ticks("reset") == default.hold_open_ticks("reset")
     assert timing.hold_open_ticks("signal") == tuple(
-        tick + ticks - 40 for tick in default.hold_open_ticks("signal"))
+        tick + ticks - 31 for tick in default.hold_open_ticks("signal"))
 
     # One idle tick keeps the signal hold from closing on the edge that opens the reset hold
     reset_opens, signal_closes = last_reset_sample_and_first_signal_sample(timing)
@@ -180,8 +180,8 @@ def test_integration_ticks_move_only_the_signal_side(fowler, ticks, reads):
 def test_plain_row_cds_interval_follows_integration_ticks():
     for ticks in (1, 2, 1000):
         timing = row_timing(integrate_ticks=ticks)
-        assert timing.cds_ticks == ticks + 8
-        assert timing.cds_interval_s == pytest.approx((ticks + 8) * 0.5e-6)
+        assert timing.cds_ticks == ticks + 17
+        assert timing.cds_interval_s == pytest.approx((ticks + 17) * 0.5e-6)
 
 
 def test_without_integration_ticks_both_holds_switch_on_one_edge():
@@ -191,9 +191,9 @@ def test_without_integration_ticks_both_holds_switch_on_one_edge():
 
 def test_100_ms_integration_elaborates_and_runs():
     timing = parse_trace(sequence.run_trace(rows=1, integrate_ticks=200000), rows=1)
-    assert timing.row_ticks == 200038
-    assert timing.cds_ticks == 200008
-    assert timing.cds_interval_s == pytest.approx(100.004e-3)
+    assert timing.row_ticks == 200056
+    assert timing.cds_ticks == 200017
+    assert timing.cds_interval_s == pytest.approx(100.0085e-3)
 
 
 @pytest.mark.parametrize("reads", [-1, 4, 1.5])
@@ -252,7 +252,7 @@ def fowler_trace():
 
 
 def test_fowler_trace_is_read(fowler_trace):
-    assert parse_trace(fowler_trace).row_ticks == 114
+    assert parse_trace(fowler_trace).row_ticks == 123
 
 
 @pytest.mark.parametrize(

@@ -6,11 +6,12 @@ module trace_sequencer;
     parameter int ROWS = 3;
     parameter bit LOW_GAIN = 1'b0;
     parameter int READS = 0;
-    parameter int INTEGRATE_TICKS = 40;
+    // -1 leaves the sequencer's own INTEGRATE_TICKS
+    parameter int INTEGRATE_TICKS = -1;
 
-    // Rows of up to 330 ticks (N = 8) at 40 integration ticks, with idle ticks before and after
+    // Rows of up to 339 ticks (N = 8) at 31 integration ticks, with idle ticks before and after
     localparam real HALF_PERIOD = 250.0;
-    localparam int  TICKS = 40 + ROWS * (290 + INTEGRATE_TICKS);
+    localparam int  TICKS = 40 + ROWS * (320 + (INTEGRATE_TICKS < 0 ? 40 : INTEGRATE_TICKS));
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
@@ -19,21 +20,12 @@ module trace_sequencer;
     logic [1:0] reads = 2'b00;
     wire  rs, rst_n_pix, shr, shs, colr, cols, pre, lg;
 
-    sequencer #(.INTEGRATE_TICKS(INTEGRATE_TICKS)) dut (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .start    (start),
-        .range    (range),
-        .reads    (reads),
-        .rs       (rs),
-        .rst_n_pix(rst_n_pix),
-        .shr      (shr),
-        .shs      (shs),
-        .colr     (colr),
-        .cols     (cols),
-        .pre      (pre),
-        .lg       (lg)
-    );
+    if (INTEGRATE_TICKS < 0) begin : default_integration
+        sequencer dut (.clk, .rst_n, .start, .range, .reads, .rs, .rst_n_pix, .shr, .shs, .colr, .cols, .pre, .lg);
+    end else begin : set_integration
+        sequencer #(.INTEGRATE_TICKS(INTEGRATE_TICKS)) dut (
+            .clk, .rst_n, .start, .range, .reads, .rs, .rst_n_pix, .shr, .shs, .colr, .cols, .pre, .lg);
+    end
 
     always #(HALF_PERIOD) clk = !clk;
 

@@ -4,9 +4,9 @@
 module tb_sequencer;
 
     localparam real HALF_PERIOD   = 250.0;
-    localparam int  ROW_TICKS     = 78;
+    localparam int  ROW_TICKS     = 87;
     localparam int  MODES         = 4;
-    localparam int  MAX_ROW_TICKS = 330;
+    localparam int  MAX_ROW_TICKS = 339;
     localparam int  RANDOM_TICKS  = 100000;
     localparam int  SEED          = 32'h2545_f491;
     localparam int  SHOWN         = 20;
@@ -21,8 +21,8 @@ module tb_sequencer;
     // from the Sequence table. Every tick not listed shows the idle level.
     localparam int SPANS = 11;
     localparam int SPAN_SIGNAL[SPANS] = '{RS,  RST_N_PIX, SHR, SHS, PRE, PRE, PRE, COLR, COLR, COLS, COLS};
-    localparam int SPAN_FIRST[SPANS]  = '{1,   1,         3,   51,  2,   59,  69,  2,    61,   2,    71};
-    localparam int SPAN_LAST[SPANS]   = '{59,  7,         10,  58,  2,   59,  69,  2,    68,   2,    78};
+    localparam int SPAN_FIRST[SPANS]  = '{1,   1,         3,   51,  2,   68,  78,  2,    70,   2,    80};
+    localparam int SPAN_LAST[SPANS]   = '{68,  7,         19,  67,  2,   68,  78,  2,    77,   2,    87};
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
@@ -91,13 +91,13 @@ module tb_sequencer;
         steps(mode, 1, RESET_ON);
         steps(mode, 1, RESET_ON | PRE_ON | COLR_ON | COLS_ON);
         steps(mode, 5, RESET_ON | SHR_ON);
-        steps(mode, 3, SHR_ON);
+        steps(mode, 12, SHR_ON);
         for (int k = 2; k <= sample_count; k++) begin
             read_hold(mode, COLR_ON);
             steps(mode, 8, SHR_ON);
         end
-        steps(mode, 40, '0);
-        steps(mode, 8, SHS_ON);
+        steps(mode, 31, '0);
+        steps(mode, 17, SHS_ON);
         last_sample = row_ticks[mode];
         read_hold(mode, COLR_ON);
         read_hold(mode, COLS_ON);
@@ -285,7 +285,7 @@ module tb_sequencer;
     endtask
 
     // Three rows with start held high. Each row latches its own range, and the
-    // sequencer passes from tick 78 straight into the pixel reset of tick 1.
+    // sequencer passes from tick 87 straight into the pixel reset of tick 1.
     task automatic case_back_to_back();
         logic [2:0] ranges = 3'b101;
         phase = "back-to-back rows";
@@ -309,8 +309,8 @@ module tb_sequencer;
         idle_ticks(2);
     endtask
 
-    // start is read only on the edge that ends an idle tick or tick 78. A row whose
-    // start falls in mid-row runs on to tick 78 and is followed by idle, and a start
+    // start is read only on the edge that ends an idle tick or tick 87. A row whose
+    // start falls in mid-row runs on to tick 87 and is followed by idle, and a start
     // pulse that begins and ends inside a row is ignored.
     task automatic case_start_dropped();
         int select_ticks = 0;
@@ -323,7 +323,7 @@ module tb_sequencer;
             if (rs)
                 select_ticks++;
             if (k == ROW_TICKS && !cols)
-                fail("cols is off in tick 78");
+                fail("cols is off in tick 87");
             next_falling();
             if (k == 30)
                 start = 1'b0;
@@ -332,8 +332,8 @@ module tb_sequencer;
             if (k == 45)
                 start = 1'b0;
         end
-        if (select_ticks != 59)
-            fail($sformatf("rs is on for %0d ticks, expected 59", select_ticks));
+        if (select_ticks != 68)
+            fail($sformatf("rs is on for %0d ticks, expected 68", select_ticks));
         idle_ticks(3);
     endtask
 
@@ -370,7 +370,7 @@ module tb_sequencer;
     // One row of each N. Every rise of colr or cols, the hold clear of tick 2 included,
     // comes after a tick with pre, colr and cols all off. Each hold is sampled N times
     // and read N times, and the row ends with a read of the signal hold in tick
-    // 78 + 36 (N - 1).
+    // 87 + 36 (N - 1).
     task automatic case_fowler_row(int mode);
         logic [OUTPUTS-1:0] row[MAX_ROW_TICKS+2];
         int row_end = fowler_row_ticks(mode);

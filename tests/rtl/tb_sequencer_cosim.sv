@@ -4,7 +4,7 @@
 module tb_sequencer_cosim;
 
     localparam real HALF_PERIOD = 250.0;
-    localparam int  ROW_TICKS   = 78;
+    localparam int  ROW_TICKS   = 87;
 
     // Wrapper bits, spelled out here rather than taken from the RTL
     localparam int CLK = 0, RST_N = 1, START = 2, RANGE = 3, READS_0 = 4, READS_1 = 5;
@@ -24,13 +24,13 @@ module tb_sequencer_cosim;
     // Expected level of each output during tick k of a row
     function automatic logic [0:7] expected(int k, logic range);
         logic [0:7] bits = '0;
-        bits[RS]        = k >= 1 && k <= 59;
+        bits[RS]        = k >= 1 && k <= 68;
         bits[RST_N_PIX] = !(k >= 1 && k <= 7);
-        bits[SHR]       = k >= 3 && k <= 10;
-        bits[SHS]       = k >= 51 && k <= 58;
-        bits[PRE]       = k == 2 || k == 59 || k == 69;
-        bits[COLR]      = k == 2 || (k >= 61 && k <= 68);
-        bits[COLS]      = k == 2 || (k >= 71 && k <= 78);
+        bits[SHR]       = k >= 3 && k <= 19;
+        bits[SHS]       = k >= 51 && k <= 67;
+        bits[PRE]       = k == 2 || k == 68 || k == 78;
+        bits[COLR]      = k == 2 || (k >= 70 && k <= 77);
+        bits[COLS]      = k == 2 || (k >= 80 && k <= 87);
         bits[LG]        = range;
         return bits;
     endfunction
@@ -144,18 +144,18 @@ module tb_sequencer_cosim;
         inputs[READS_0] = 1'b1;
         inputs[START] = 1'b1;
         row_length(ticks);
-        if (ticks != 114) begin
+        if (ticks != 123) begin
             errors++;
-            $display("FAIL: a row with reads bit 0 set lasts %0d ticks, expected 114", ticks);
+            $display("FAIL: a row with reads bit 0 set lasts %0d ticks, expected 123", ticks);
         end
         @(negedge inputs[CLK]);
         inputs[READS_0] = 1'b0;
         inputs[READS_1] = 1'b1;
         inputs[START] = 1'b1;
         row_length(ticks);
-        if (ticks != 186) begin
+        if (ticks != 195) begin
             errors++;
-            $display("FAIL: a row with reads bit 1 set lasts %0d ticks, expected 186", ticks);
+            $display("FAIL: a row with reads bit 1 set lasts %0d ticks, expected 195", ticks);
         end
         inputs[READS_1] = 1'b0;
 
