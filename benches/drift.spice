@@ -78,10 +78,10 @@ xdark dark_bump com off detector
 * node at reltol=1e-4 (make drift injects 10 aA to show it), and tighter tolerances did
 * not cure it. The held copy gives the node's leakage from the operating point instead. Row 1 is selected and out of reset, rows
 * 0, 2 and 3 are in reset, and every floating node is held through 1 Mohm at its level
-* after the reset: the integration nodes of row 1 at the pedestal above vrst, 29.4 mV
+* after the reset: the integration nodes of row 1 at the pedestal above vrst, 31.5 mV
 * as in the column bench at tt, and every low-gain plate at vrst. The current in
 * vheld11 is the leakage of pixel (1,1), and it drops well under 1 nV on the 1 Mohm.
-.param pedestal = 29.4m
+.param pedestal = 31.5m
 von_source on_source 0 {vdd}
 ron on_source on 1k
 vnode_level node_level 0 {2.6 + pedestal}
