@@ -38,7 +38,11 @@ its §3.7.
 Each read gives the level just after reset and the level after integration.
 The buffer sends both off chip in turn, and the chip team's converter takes
 CDS as the reset level minus the signal level, so more light gives a larger
-positive CDS. Reset noise cancels in the difference.
+positive CDS. Reset noise cancels in the difference: the reset hold takes
+the level that the reset's release leaves on int to within 0.37% of the
+signal hold at ss and 85 C (0.05 to 0.12% at the three corners), which
+leaves 0.23 e- rms of the 61.8 e- of kT/C noise on the node (capture bench,
+extracted tile, whole run of revision 9ac145f).
 
 Pins
 ----
@@ -125,7 +129,7 @@ schematic must also include the block files that the column instantiates
 (``spice/*.spice``) and the kit's models.
 
 The sequencer (``rtl/sequencer.sv``, module ``sequencer``, parameter
-``INTEGRATE_TICKS`` = 40):
+``INTEGRATE_TICKS`` = 31):
 
 .. list-table::
    :header-rows: 1
@@ -221,8 +225,8 @@ doc/crossings.rst.
 Row timing
 ----------
 
-A row takes 78 ticks of 0.5 us with 40 integration ticks. The reset hold
-opens at the end of tick 10 and the signal hold at the end of tick 58, so
+A row takes 87 ticks of 0.5 us with 31 integration ticks. The reset hold
+opens at the end of tick 19 and the signal hold at the end of tick 67, so
 the CDS interval is 24 us. The output is valid at the last tick of each read
 step, and the bench reads it 50 ns before the select opens.
 
@@ -237,20 +241,20 @@ step, and the bench reads it 50 ns before the select opens.
      - 1 to 7
      - rs, rst_n_pix low; pre, colr and cols in tick 2 clear both holds to vpre
    * - Reset sample
-     - 3 to 10
+     - 3 to 19
      - rs, shr
    * - Integrate
-     - 11 to 50
+     - 20 to 50
      - rs
    * - Signal sample
-     - 51 to 58
+     - 51 to 67
      - rs, shs
    * - Read reset level
-     - 59 to 68
-     - pre (59, with rs), all off (60), colr (61 to 68)
+     - 68 to 77
+     - pre (68, with rs), all off (69), colr (70 to 77)
    * - Read signal level
-     - 69 to 78
-     - pre (69), all off (70), cols (71 to 78)
+     - 78 to 87
+     - pre (78), all off (79), cols (80 to 87)
 
 .. image:: row_timing.png
    :alt: Sequencer outputs over one row
@@ -259,7 +263,11 @@ The pixel reset releases at the end of tick 7 on a clock edge of its own,
 while the reset sample tracks the column, so the level left on int is set by
 the reset PMOS and not by a race of level-shifter edges. By then the column
 has settled from the hold clear, so int does not float while the column
-still rises. The tick with pre, colr and cols all off comes before each
+still rises. The release freezes the reset's kT/C noise on int, and the
+reset hold stays closed 12 ticks after it, so that it takes that level as
+fully as the signal hold takes the level after integration. Both first
+samples last 17 ticks from the cleared hold, so the follower's slow final
+rise leaves no offset between them. The tick with pre, colr and cols all off comes before each
 select, so a hold never meets vpre while its read settles. At the end of a
 read the select opens on the edge that closes pre, which does no harm
 because that hold is not read again before the next clear or, in Fowler-N,
@@ -282,7 +290,7 @@ is sampled onto the signal hold and read out N times. The converter
 averages each group, and CDS is the mean of the reset reads minus the mean
 of the signal reads. Each further sample and its read add 18 ticks to both
 sides of the integration, and every read takes 10 ticks, so the pixel rate
-falls as 1/N. Row times come from the RTL with 40 integration ticks. The
+falls as 1/N. Row times come from the RTL with 31 integration ticks. The
 read noise is at ss and 85 C, from the noise bench where it weights the
 spectra by the mode's sampling instants and from the model for N = 2, and
 like every read-noise figure it is an estimate from .noise plus sampled

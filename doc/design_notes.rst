@@ -516,11 +516,73 @@ onto int. The reset PMOS alone leaves about 12 mV (ss, 85 C, extracted
 tile driven by ideal edges in a check outside the project). The pedestal
 forward-biases the reset and range PMOS drains against their well, and at
 67 mV their leakage gave 2.07 e- each in Fowler-8. The reset now releases
-at the end of tick 7, still on an edge of its own and 1.5 us before the
-reset hold opens. The pedestal is 25.1 to 33.2 mV over the corners and the
-dark offset -0.32 to 0.09 mV (column bench, ``signoff sim``). A release at
-the end of tick 8 gave 26.8 mV but a dark offset of -3.4 mV at tt, because
-the hold had only 1 us to settle the release's own kick.
+at the end of tick 7, still on an edge of its own. The pedestal was 25.1 to
+33.2 mV over the corners (column bench, ``signoff sim``). A release at the
+end of tick 8 gave 26.8 mV but a dark offset of -3.4 mV at tt, because the
+hold had only 1 us to settle the release's own kick. That kick is the same
+step as the reset's kT/C, and the next entry shows that 1.5 us was too
+short for it as well.
+
+**Reset hold opened too soon.** The reset hold opened at the end of tick 10,
+1.5 us after the release. The release freezes the reset's kT/C noise on int,
+and through the follower at 1.5 uA the 8 pF hold follows a step on int with
+a time constant of about 1 us at ss and 85 C. The noise bench never resets
+the pixel, so it counted that noise as cancelled. The capture bench puts
+1000 e- on int 50 ns after the release and compares both holds with a dark
+row. At ss, 85 C and 3.0 V the reset hold took 0.756 of what the signal hold
+took, so 24.4% of the kT/C (61.8 e- on the 19.8 fF that the node shows at the
+release) survived CDS, 15.1 e-, and the read noise was 18.2 e- against the
+15 e- row (capture and noise benches, ``signoff sim``, extracted tile). The
+reset hold must take all of that step, and both holds must still rise
+equally far from the clear. The runs, all on the capture bench at ss and
+85 C and the column bench at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sequence
+     - Step left in CDS, ss, 85 C
+     - Other corners
+     - Dark offset, tt
+   * - reset hold opens 3 ticks after the release, 8-tick signal sample
+     - 24.4%
+     - 16.7 to 17.3%
+     - -0.2 mV
+   * - 8 ticks after the release, 8-tick signal sample
+     - 1.48%
+     - 0.54 to 0.64%
+     - not run
+   * - 10 ticks after, 8-tick signal sample
+     - 0.09%
+     - 0.02 to 0.09%
+     - +5.8 mV
+   * - 10 ticks after, 15-tick signal sample
+     - 0.97%
+     - 0.32% at tt
+     - +2.5 mV
+   * - 12 ticks after, 17-tick signal sample (kept)
+     - 0.37%
+     - 0.05 to 0.12%
+     - +2.6 mV
+
+With an 8-tick signal sample the signal hold was still climbing 8 mV/us at
+tt when it opened, because the follower pulls the hold up from vpre ever
+more slowly. The reset hold, open for 15 ticks, had climbed further, and
+the difference appeared as dark offset. Both first samples now last 17
+ticks from the cleared hold, and the holds sit 0.19 mV apart in a dark row
+at tt (column bench). The remaining dark offset is the read path's own. The
+buffer still slews down from the reset level when the precharge before the
+signal read opens, the floating bus follows its input pair by about 30 mV,
+and about 6% of that reaches the read. Before the change the hold's short
+capture of the release kick (-3.2 mV at the holds) hid it. The offset is
+common to every column and a dark frame removes it.
+
+The CDS interval stays at 24 us because the default integration falls from
+40 to 31 ticks. The row takes 87 ticks instead of 78, and the pixel rate
+stays at 100 kHz. With the reset hold taking the whole step, each Fowler-4
+read agrees with plain CDS within 0.08% at tt, where it was 0.24% (fowler
+bench, ``signoff sim``). The noise bench now runs the capture first and adds
+the residual as its own share (noise_reset_e).
 
 **d_cosim output at time zero.** The cosimulated outputs read 0 for the
 first few nanoseconds of a run, which pulses the pixel reset. Benches measure
@@ -533,9 +595,10 @@ integration. A reset group reads the reset hold and then samples the pixel
 onto it again, and a signal group samples and then reads the signal hold.
 The signal groups follow the first signal sample and the reads of both
 holds, so the first two signal samples are 14 us apart and every other pair
-of samples 9 us. With N = 4 the reset hold opens at 5, 14, 23 and 32 us and
-the signal hold at 56, 70, 79 and 88 us, and the reads are taken at 10, 19,
-28 and 61 us and at 66, 75, 84 and 93 us. benches/sequence.py reads these
+of samples 9 us. With N = 4 the reset hold opens at 9.5, 18.5, 27.5 and
+36.5 us and the signal hold at 60.5, 74.5, 83.5 and 92.5 us, and the reads
+are taken at 14.5, 23.5, 32.5 and 65.5 us and at 70.5, 79.5, 88.5 and
+97.5 us. benches/sequence.py reads these
 instants from the RTL for the noise bench.
 
 The holds are cleared only in tick 2. A read shares the 8 pF hold with the
@@ -719,9 +782,10 @@ CI took about 32 minutes for both configurations before these changes.
 integration node at vrst through its 1 PH inductor, so the off reset PMOS
 saw no drain-source voltage. After a reset the node sits the reset pedestal
 above vrst, 52.3 to 67.2 mV (column bench) before the longer reset. The
-bench now holds row 1's nodes at vrst plus the largest pedestal of the three
-corners and prints it as node_pedestal_mv. The value is a parameter of the
-deck, copied from the column bench, and must follow it. The low-gain plates stay at vrst, because they float on
+bench now holds row 1's nodes at vrst plus the pedestal and prints it as
+node_pedestal_mv. The pedestal and the column level come from the bench's
+own capture run at the same corner, taken just before the reset hold opens,
+where they were once typed into the deck. The low-gain plates stay at vrst, because they float on
 their MIM and do not follow the pedestal. At ss and 85 C the node then takes
 21 fA from its inductor (node_leak_fa), the reset PMOS's share is 1.23 e-,
 the holds share rose from 5.01 to 5.27 e- and the read noise from 12.57 to

@@ -12,7 +12,8 @@ sequencer side by side, with the tile's GDS measured and the noise bench's
 spectra split by device, and from a review of the plan for an arrayable
 pixel, lower read noise and Fowler sampling. Rows 26, 31, 37 and 38 belong
 to the read-noise work that followed.
-Rows 39 to 43 come from a review of the arrayable tile and the model.
+Rows 39 to 43 come from a review of the arrayable tile and the model, and
+row 44 from a review of the noise, Fowler and integration work.
 
 .. list-table::
    :header-rows: 1
@@ -394,3 +395,11 @@ Rows 39 to 43 come from a review of the arrayable tile and the model.
        ratio to the column's 30 samples (cg_sigma_to_column) from a
        generated reference.
      - model bench at tt; tests/test_model.py, tests/test_column_spread.py
+   * - 44
+     - The reset hold opened 1.5 us after the release and took 76% of the
+       kT/C frozen on int, so 15 e- survived CDS, which the noise bench,
+       never resetting the pixel, could not see.
+     - the read-noise row is met only by leaving out its largest term
+     - Both first samples last 17 ticks, the reset hold 12 ticks after the
+       release. The noise bench adds the residual from its own capture run.
+     - ``reset_capture``, ``reset_capture_hot``; noise bench

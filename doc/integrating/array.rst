@@ -12,47 +12,48 @@ Integration time
 ^^^^^^^^^^^^^^^^
 
 ``INTEGRATE_TICKS`` is a parameter of ``rtl/sequencer.sv``, so it is fixed
-when the sequencer is synthesised. The CDS interval is ``INTEGRATE_TICKS`` + 8
-ticks, and a plain CDS row takes ``INTEGRATE_TICKS`` + 38 ticks. Every Fowler
-sample after the first adds 36 ticks, as at the default. The row counter is
-``$clog2(INTEGRATE_TICKS + 291)`` bits wide, enough for the longest row of
-N = 8, so it grows with the parameter and needs no other change.
+when the sequencer is synthesised. The CDS interval is ``INTEGRATE_TICKS`` + 17
+ticks, because the signal sample takes 17 ticks, and a plain CDS row takes
+``INTEGRATE_TICKS`` + 56 ticks. Every Fowler sample after the first adds 36
+ticks, as at the default. The row counter is ``$clog2(INTEGRATE_TICKS + 309)``
+bits wide, enough for the longest row of N = 8, so it grows with the
+parameter and needs no other change.
 
 .. list-table::
    :header-rows: 1
 
    * - INTEGRATE_TICKS
-     - Integration
+     - Integrate step
      - CDS interval
      - Row, N = 1
      - Row, N = 8
      - Counter
    * - 1
      - 0.5 us
-     - 4.5 us
-     - 39 ticks
-     - 291 ticks
+     - 9 us
+     - 57 ticks
+     - 309 ticks
      - 9 bits
-   * - 40 (default)
-     - 20 us
+   * - 31 (default)
+     - 15.5 us
      - 24 us
-     - 78 ticks
-     - 330 ticks
+     - 87 ticks
+     - 339 ticks
      - 9 bits
    * - 2000
      - 1 ms
-     - 1.004 ms
-     - 2038 ticks
-     - 2290 ticks
+     - 1.0085 ms
+     - 2056 ticks
+     - 2308 ticks
      - 12 bits
    * - 200000
      - 100 ms
-     - 100.004 ms
-     - 200038 ticks
-     - 200290 ticks
+     - 100.0085 ms
+     - 200056 ticks
+     - 200308 ticks
      - 18 bits
 
-The logic tests run the sequencer in Icarus at 1, 2, 40 and 1000 ticks in
+The logic tests run the sequencer in Icarus at 1, 2, 31 and 1000 ticks in
 plain CDS and Fowler-8, and at 200000 ticks (100 ms) in plain CDS
 (``tests/test_sequencer.py``). At each value the reset side of the row is
 the default one, the signal samples move by the change in ticks, and the
@@ -161,8 +162,8 @@ column's other rows sit in the benches.
      - chip pins
      - the sequencer
 
-A frame takes R rows of ``INTEGRATE_TICKS`` + 38 ticks in plain CDS. At the
-default 40 ticks, 512 rows take 20 ms. At 100 ms of integration the same
+A frame takes R rows of ``INTEGRATE_TICKS`` + 56 ticks in plain CDS. At the
+default 31 ticks, 512 rows take 22.3 ms. At 100 ms of integration the same
 frame takes 51 s, because each row integrates in its own time. An imager that
 needs long integrations at a useful frame rate must overlap the rows'
 integrations, resetting each row ahead of its read, which this sequencer

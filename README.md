@@ -54,21 +54,23 @@ Pixel tile), and the two stretch rows, which are missed.
 |---|---|---|---|---|---|
 | function_typical | pattern error at most 5% | 0.32% | tt_3v3_27c | extracted tile | column bench |
 | function_all_corners | pattern error at most 5% | 0.38% (0.27 to 0.38) | ff_3v6_85c | extracted tile | column bench |
-| hg_conversion_gain | at least 5 uV/e-, extracted | 8.30 uV/e- (8.30 to 8.35) | ss_3v0_m40c | extracted tile | column bench |
+| hg_conversion_gain | at least 5 uV/e-, extracted | 8.33 uV/e- (8.33 to 8.37) | ss_3v0_m40c | extracted tile | column bench |
 | lg_full_well | at least 120 ke- at 3.0 V, extracted | 420 ke- (420 to 494) | ff_3v6_85c at 3.0 V | extracted tile | ramp bench |
 | lg_nonlinearity | at most 2% | 0.69% (0.65 to 0.69) | tt_3v3_27c | extracted tile | ramp bench |
-| hg_read_noise | at most 15 e- rms at 85 C, slow | 10.2 e- rms, an estimate | ss_3v0_m40c at 85 C | extracted tile, .noise plus sampled kT/C | noise bench |
-| hg_gain_sigma | sigma/mean at most 2% | 0.047% | tt_3v3_27c, 30 seeds | extracted tile | column bench |
-| column_offset_sigma | sigma at most 1 mV | 44 uV | tt_3v3_27c, 30 seeds | extracted tile | column bench |
+| hg_read_noise | at most 15 e- rms at 85 C, slow | 10.19 e- rms, an estimate, of which 0.23 e- is reset noise left by CDS | ss_3v0_m40c at 85 C | extracted tile, .noise plus sampled kT/C | noise bench |
+| hg_gain_sigma | sigma/mean at most 2% | 0.044% | tt_3v3_27c, 30 seeds | extracted tile | column bench |
+| column_offset_sigma | sigma at most 1 mV | 26 uV | tt_3v3_27c, 30 seeds | extracted tile | column bench |
 | supply_power | at most 0.8 mW | 0.250 mW | tt_3v3_27c | extracted tile | column bench |
 | buffer_phase_margin | at least 60 deg | 70.5 deg (70.5 to 92.9) | ff_3v6_85c | schematic | loop bench |
-| model_agreement | at most 3% | 0.66% (0.58 to 0.66) | ss_3v0_m40c | model against the extracted tile in the column | model bench |
+| model_agreement | at most 3% | 0.10% (0.06 to 0.10) | ff_3v6_85c | model against the extracted tile in the column | model bench |
 | sequencer_bench, sequencer_reset_unknowns | no failure, no unknown | 0 and 0 | no corner | RTL | logic bench |
 | sequencer_routing | no violation | 0 | no corner | routed layout | flow bench |
-| sequencer_setup_slack, sequencer_hold_slack | no negative slack at slow and fast, 5% derate | 396.89 ns and 0.184 ns | fast library corner for hold | routed layout | flow bench |
-| hg_read_noise_stretch (stretch) | at most 8 e- rms | 10.2 e- rms, missed | ss_3v0_m40c at 85 C | extracted tile | noise bench |
-| range_ratio_stretch (stretch) | within 5% of typical | 6.73%, missed (ratio 3.68 to 4.21 against 3.94 at tt) | ss_3v0_m40c | model | model bench |
-| fowler4_gain (own row) | each Fowler-4 read and their mean within 1% of plain CDS | 0.33% (0.19 to 0.33) | ff_3v6_85c | extracted tile | fowler bench |
+| sequencer_setup_slack, sequencer_hold_slack | no negative slack at slow and fast, 5% derate | 396.91 ns and 0.190 ns | fast library corner for hold | routed layout | flow bench |
+| hg_read_noise_stretch (stretch) | at most 8 e- rms | 10.19 e- rms, missed | ss_3v0_m40c at 85 C | extracted tile | noise bench |
+| range_ratio_stretch (stretch) | within 5% of typical | 6.76%, missed (ratio 3.68 to 4.21 against 3.94 at tt) | ss_3v0_m40c | model | model bench |
+| fowler4_gain (own row) | each Fowler-4 read and their mean within 1% of plain CDS | 0.21% (0.08 to 0.21) | ff_3v6_85c | extracted tile | fowler bench |
+| reset_capture (own row) | share of a charge on int at the release that survives CDS at most 1% | 0.12% (0.05 to 0.12) | tt_3v3_27c | extracted tile | capture bench |
+| reset_capture_hot (own row) | the same at ss and 85 C | 0.37%, 0.23 e- of a 61.8 e- kT/C | ss_3v0_m40c at 85 C | extracted tile | capture bench |
 | behavioural_agreement (own row) | behavioural model's CDS within 1% of the column's, each range | 0.65% (0.39% in low gain) | tt_3v3_27c | model/column.sv against the extracted tile in the column | behavioural bench |
 | tile_node_capacitance (tile) | C_0 at most 15 fF | 14.99 fF (14.96 to 14.99) | ss_3v0_m40c at 85 C and 3.0 V | extracted tile alone | tile_node bench |
 | tile_crosstalk (tile) | at most 1.5% a neighbour, ROIC side | 1.47% (1.47 to 1.47) | ff_3v6_85c at -40 C and 3.6 V | extracted tile alone | crosstalk bench |
@@ -98,9 +100,12 @@ Other figures of the same runs: C_0 14.89 to 14.97 fF and C_G 5.10 to
 of 15 and 5.5 fF), low-gain gain 1.96 to 2.25 uV/e- (column bench, extracted
 tile), and buffer unity-gain frequency 1.23 to 1.53 MHz with a 1 V step
 settling to 0.1 mV in 2.7 to 3.5 us (loop bench, schematic). The reset
-leaves int 25.1 to 33.2 mV above vrst, so the detector sits at 0.925 to
-0.933 V of reverse bias after reset (column bench, extracted tile). The
-supply power includes the loads of the tile's three other columns (15 uW).
+leaves int 26.9 to 35.6 mV above vrst, so the detector sits at 0.927 to
+0.936 V of reverse bias after reset (column bench, extracted tile). The dark
+offset of the high-gain CDS is 2.0 to 3.4 mV (column bench), most of it the
+read path's own (doc/design_notes.rst, Reset hold opened too soon), and a
+dark frame removes it. The supply power includes the loads of the tile's
+three other columns (15 uW).
 
 The read-noise estimate at ss and 85 C (noise bench, extracted tile) splits
 into these shares:
@@ -112,10 +117,15 @@ into these shares:
 | noise_holds_e | 3.9 | everything else sampled on the reset hold: the column load's sink, the vbn and vbc bias lines, the row select, the reset-sample and range switches, the reset PMOS leaking at the reset pedestal and the detector's dark current |
 | noise_follower_thermal_e | 3.3 | the follower's thermal noise, sampled on the reset hold |
 | noise_select_e | 2.4 | the read path outside the buffer: the column-select switch, the bus precharge frozen before each read, the buffer's vbp bias line and the 50 ohm package resistor |
+| noise_reset_e | 0.23 | the reset's kT/C noise frozen on int at the release (61.8 e- on the 19.8 fF that the node shows then), times the 0.37% of a step at the release that the reset hold misses against the signal hold, from the bench's own capture run |
 
 The estimate fell from 12.6 e- to 10.2 e- with 8 pF holds, a buffer input
 pair at twice the gm behind a 30 pF Miller capacitor, read switches of twice
-the width and a reset that releases once the column has settled. The
+the width and a reset that releases once the column has settled. Reset noise
+cancels in the difference because the reset hold stays closed 12 ticks
+after the release. When it opened 3 ticks after, it took only 76% of the
+step that the signal hold took, and the estimate with that share was
+18.2 e- (doc/design_notes.rst, Reset hold opened too soon). The
 stretch target of 8 e- is out of reach in plain CDS. The follower alone
 leaves 7.3 e- and its gate cannot grow within C_0, so the attempts, the best
 figure and the floor are in doc/design_notes.rst (Bias and buffer), and the
@@ -128,20 +138,21 @@ the reset reads less the mean of the signal reads. Pixel-side noise is
 weighted at the hold openings, read-side noise at the reads, and the bus
 precharge's kT/C is a new sample at every read. At ss and 85 C:
 
-| Samples a group | Read noise (e- rms) | Follower thermal | Follower 1/f | Holds | Select | Buffer |
-|---|---|---|---|---|---|---|
-| 1 (plain CDS) | 10.19 | 3.32 | 6.52 | 3.93 | 2.41 | 5.39 |
-| 4 | 6.51 | 1.66 | 4.91 | 2.57 | 1.20 | 2.73 |
-| 8 | 5.74 | 1.17 | 4.54 | 2.53 | 0.85 | 1.96 |
+| Samples a group | Read noise (e- rms) | Follower thermal | Follower 1/f | Holds | Select | Buffer | Reset |
+|---|---|---|---|---|---|---|---|
+| 1 (plain CDS) | 10.19 | 3.31 | 6.52 | 3.93 | 2.40 | 5.39 | 0.23 |
+| 4 | 6.52 | 1.66 | 4.91 | 2.60 | 1.20 | 2.72 | 0.23 |
+| 8 | 5.76 | 1.17 | 4.54 | 2.56 | 0.85 | 1.96 | 0.23 |
 
 White shares fall as 1/sqrt(N). The 1/f noise falls far less over the
 longer spacing, and the currents into the node (the reset PMOS and the range
 switch at the pedestal, the detector's dark current) grow with it, so the
-holds share stops falling between N = 4 and N = 8. The model, which
-re-weights the bench's shares, agrees with both Fowler figures within 0.12%.
-The fowler bench reads a dark and a 6 ke- frame through the whole column in
-plain CDS and then in Fowler-4, and each read's gain and the mean's agree with
-plain CDS within 0.33% at the three corners.
+holds share stops falling between N = 4 and N = 8. The reset noise left by
+CDS, 0.23 e-, comes from the capture of the first reset sample, the one that
+the capture run times, and the estimate keeps it in every mode. The model, which re-weights the bench's shares, agrees with both
+Fowler figures within 0.11%. The fowler bench reads a dark and a 6 ke- frame
+through the whole column in plain CDS and then in Fowler-4, and each read's
+gain and the mean's agree with plain CDS within 0.21% at the three corners.
 
 The bench also gives what the reference current and vpre may carry, the two
 ideal sources of the bench that the chip must supply:
@@ -238,25 +249,29 @@ pixel. `det` is the bump of the active pixel.
 
 ## Sequence
 
-The sequencer runs at 2 MHz (0.5 us a tick). A row takes 78 ticks (39 us)
-with the default 40 integration ticks. The range pin is latched into lg when
+The sequencer runs at 2 MHz (0.5 us a tick). A row takes 87 ticks (43.5 us)
+with the default 31 integration ticks. The range pin is latched into lg when
 a row starts, and lg is low while no row runs.
 
 | Step | Ticks | Active signals |
 |---|---|---|
 | Reset | 1 to 7 | rs, rst_n low; pre, colr and cols in tick 2 to clear both holds to vpre |
-| Reset sample | 3 to 10 | rs, shr (from the end of the clear, while the reset still clamps int) |
-| Integrate | 11 to 50 | rs |
-| Signal sample | 51 to 58 | rs, shs |
-| Read reset level | 59 to 68 | pre (59, with rs), all off (60), colr (61 to 68) |
-| Read signal level | 69 to 78 | pre (69), all off (70), cols (71 to 78) |
+| Reset sample | 3 to 19 | rs, shr (from the end of the clear, while the reset still clamps int) |
+| Integrate | 20 to 50 | rs |
+| Signal sample | 51 to 67 | rs, shs |
+| Read reset level | 68 to 77 | pre (68, with rs), all off (69), colr (70 to 77) |
+| Read signal level | 78 to 87 | pre (78), all off (79), cols (80 to 87) |
 
 The pixel reset releases at the end of tick 7, on a clock edge that no other
 output shares, so the level it leaves on int is set by the reset PMOS alone
 and not by the order in which two level shifters switch. By then the column
-has settled from the hold clear onto the 8 pF reset hold. The reset hold
-opens at the end of tick 10 and the signal hold at the end of tick 58, so
-the CDS interval is 24 us. These counts are set in rtl/sequencer.sv, and the
+has settled from the hold clear onto the 8 pF reset hold. The release
+freezes the reset's kT/C noise on int, and the reset hold stays closed for
+12 more ticks, so that it takes that level as fully as the signal hold takes
+the level after integration and the noise cancels in the difference. Both
+first samples last 17 ticks from the cleared hold. The reset hold opens at
+the end of tick 19 and the signal hold at the end of tick 67, so the CDS
+interval is 24 us. These counts are set in rtl/sequencer.sv, and the
 model bench and the datasheet's timing plot read them from a short Icarus
 run of it (benches/sequence.py). The output is read at the last tick of each
 read step, and CDS is the reset level minus the signal level. The tick with
@@ -273,8 +288,10 @@ when a row starts. After the first reset sample, each further one comes
 after a read of the reset hold. After the first signal sample and the reads
 of both holds, each further signal sample is followed by a read of the
 signal hold. The converter averages the N reads of each hold, and CDS is the
-difference of the two means. A row takes 78 + 36 (N - 1) ticks (165 us at
-N = 8), and with both pins low it is the row above, tick for tick. Every
+difference of the two means. Each further sample takes 8 ticks, because a
+read leaves the hold only about 6% of the way to vpre. A row takes
+87 + 36 (N - 1) ticks (169.5 us at N = 8), and with both pins low it is the
+row above, tick for tick. Every
 bench of the column runs with both pins low. doc/design_notes.rst gives the
 instants of a Fowler row.
 
@@ -289,7 +306,8 @@ shs, colr, cols, pre, lg from bit 0).
 |---|---|---|
 | column | benches/column.spice | the whole column with the sequencer, six frames (high gain dark, 6 ke-, 2 ke-; low gain dark, 200 ke-, 60 ke-) at 100 kHz into 20 pF: pattern_error_pct, cg_hg_uv_e, offset_uv, power_mw, and the level the reset leaves on int (reset_pedestal_mv above vrst, detector_bias_v) |
 | ramp | benches/ramp.spice | the low-gain chain in track mode at 0.9 V detector bias up to 600 ke-: full_well_ke, nonlinearity_pct; C_0 and C_G from a high-gain charge step (c0_ff, cg_ff) |
-| noise | benches/noise.spice | .noise of the sampling and read configurations, CDS-weighted, plus sampled kT/C, with the integration node held the reset pedestal (node_pedestal_mv) above vrst: read_noise_e (an estimate) and each share, with the CDS and read intervals taken from an Icarus run of rtl/sequencer.sv (cds_interval_us, read_interval_us); the same weighted at the instants of Fowler-4 and Fowler-8 rows (read_noise_fowler4_e, read_noise_fowler8_e and their shares); the model's Fowler figures against them (model_fowler4_agreement_pct); and AC runs from iref and vpre for the read noise per unit of their density (iref_plain_e_per_pa, vpre_plain_e_per_nv and the density each may carry) |
+| capture | benches/capture.py, benches/capture.spice | the whole column through one row, driven by the sequencer's levels from an Icarus run of rtl/sequencer.sv, once dark and once with 1000 e- put on int 50 ns after the reset's release: the step each hold takes (reset_hold_step_mv, signal_hold_step_mv), the share of it that survives CDS (residual_share_pct), the node capacitance at the release (node_release_ff), the reset kT/C on it (reset_ktc_e) and the part left in CDS (reset_residual_e), and the dark pedestal and column level before the reset hold opens |
+| noise | benches/noise_bench.py, benches/noise.spice, benches/noise_post.py | the capture run above, then .noise of the sampling and read configurations, CDS-weighted, plus sampled kT/C, with the integration node held the capture run's pedestal (node_pedestal_mv) above vrst: read_noise_e (an estimate) and each share, the reset's kT/C left in CDS among them (noise_reset_e), with the CDS and read intervals taken from an Icarus run of rtl/sequencer.sv (cds_interval_us, read_interval_us); the same weighted at the instants of Fowler-4 and Fowler-8 rows (read_noise_fowler4_e, read_noise_fowler8_e and their shares); the model's Fowler figures against them (model_fowler4_agreement_pct); and AC runs from iref and vpre for the read noise per unit of their density (iref_plain_e_per_pa, vpre_plain_e_per_nv and the density each may carry) |
 | loop | benches/loop.spice | the buffer in unity gain into 50 ohm and 20 pF: phase_margin_deg, ugf_mhz, settle_us |
 | fowler | benches/fowler.spice | the whole column reads a dark and a 6 ke- frame in plain CDS, then in Fowler-4 with the mode changed between rows: the gain of each Fowler-4 read's CDS and of their mean against plain CDS (gain_error_pct, the worst of both) |
 | sequencer | benches/sequencer.spice | one row through d_cosim, kit buffers and level shifters: the time of every edge, the gap between pre and colr or cols, and the gap from the reset's release to the nearest other edge (reset_release_gap_ns) |
