@@ -14,10 +14,9 @@ three corners, written by ``python3 -m model.export_sv RUN OUTPUT`` into
 behavioural-parameters`` writes the file again from the last whole run in
 ``build/signoff/readout``, with a trimmed copy of the records it read in
 ``tests/cases/behavioural_run``, from which a test writes the file once more and
-compares. The committed file comes from the model and noise benches of the run
-``signoff sim signoff/readout.toml model noise -j 3 --samples 0 --out
-build/signoff/readout.behave``, made on revision 959d40a with the extracted tile
-and the schematics of the other blocks. The behavioural bench compares the committed
+compares. The committed file comes from the model and noise benches of the whole
+run ``signoff run signoff/readout.toml`` made on revision 9ac145f, with the
+extracted tile and the schematics of the other blocks. The behavioural bench compares the committed
 file with the column as it stands, so after a change of the design a whole run and
 ``make behavioural-parameters`` bring the file up to date.
 
@@ -163,58 +162,59 @@ are read from the tables, without the offset.
    * - CDS of 2 ke-, high gain
      - mV
      - 16.77
-     - 16.71
+     - 16.70
      - 16.81
    * - CDS of 6 ke-, high gain
      - mV
      - 50.13
-     - 49.96
-     - 50.25
+     - 49.95
+     - 50.26
    * - CDS of 60 ke-, low gain
      - mV
-     - 127.28
-     - 118.94
+     - 127.26
+     - 118.90
      - 136.68
    * - CDS of 200 ke-, low gain
      - mV
-     - 419.47
-     - 392.79
+     - 419.41
+     - 392.67
      - 449.65
    * - Full well of the 1 nA ramp, high gain
      - ke-
      - 58.0
-     - 57.9
-     - 58.3
+     - 58.0
+     - 58.4
    * - Full well of the 1 nA ramp, low gain
      - ke-
-     - 460
-     - 491
+     - 461
+     - 492
      - 414
    * - CDS at the clamp, high and low gain
      - V
-     - 1.111, 1.111
-     - 1.178, 1.112
-     - 1.030, 1.030
+     - 1.112, 1.112
+     - 1.179, 1.112
+     - 1.032, 1.032
    * - Dark offset (model bench, high gain)
      - uV
-     - -32.0
-     - -107.7
-     - 249.2
+     - 2647.0
+     - 2040.7
+     - 3449.1
    * - Hold to bus share
      - 
-     - 0.9373
-     - 0.9386
-     - 0.9355
+     - 0.9370
+     - 0.9382
+     - 0.9353
 
 Read noise, in volts at the output for every corner: the Python model's figures
 from the noise bench of the same run at ss_3v0_m40c and 85 C (extracted tile),
-10.19, 7.91, 6.51 and 5.74 e- rms for N = 1, 2, 4 and 8, times that bench's chain
-gain of 8.171 uV/e-: 83.2, 64.6, 53.2 and 46.9 uV rms. Over 400 dark frames of N = 1
-at tt with ``SEED`` 1 the model's CDS spread is 84.0 uV rms, and over 150 frames of
-N = 4 it is 52.8 uV rms (model alone, Icarus, ``tests/test_behavioural.py``).
+10.19, 7.91, 6.53 and 5.76 e- rms for N = 1, 2, 4 and 8, times that bench's chain
+gain of 8.172 uV/e-: 83.3, 64.7, 53.3 and 47.0 uV rms. Over 400 dark frames of N = 1
+at tt with ``SEED`` 1 the model's CDS spread is 84.1 uV rms, and over 150 frames of
+N = 4 it is 52.9 uV rms (model alone, Icarus, the helpers of
+``tests/test_behavioural.py``).
 
 Against the transistor column, the behavioural bench (``signoff sim
-signoff/readout.toml behavioural --corner tt_3v3_27c`` on revision 1d6854a,
+signoff/readout.toml behavioural --corner tt_3v3_27c`` on revision 578a74b,
 extracted tile) runs the column bench's own deck and the model on the same pattern.
 CDS in mV, the model without noise:
 
@@ -227,33 +227,31 @@ CDS in mV, the model without noise:
      - Transistors
      - Difference
    * - high gain, 0 ke-
-     - -0.032
-     - -0.210
-     - +0.178
+     - 2.647
+     - 2.621
+     - +0.026
    * - high gain, 6 ke-
-     - 50.100
-     - 49.777
-     - +0.323
+     - 52.782
+     - 52.755
+     - +0.027
    * - high gain, 2 ke-
-     - 16.734
-     - 16.506
-     - +0.228
+     - 19.414
+     - 19.376
+     - +0.038
    * - low gain, 0 ke-
-     - -0.032
-     - 1.602
-     - -1.634
+     - 2.647
+     - 2.668
+     - -0.021
    * - low gain, 200 ke-
-     - 419.440
-     - 420.208
-     - -0.768
+     - 422.059
+     - 421.620
+     - +0.439
    * - low gain, 60 ke-
-     - 127.245
-     - 128.669
-     - -1.425
+     - 129.903
+     - 129.837
+     - +0.066
 
-The largest difference is 0.65% of the high-gain range's largest reading (0.39% in
-low gain), against at most 1% (``behavioural_agreement``). About half of the
-high-gain difference is the offset: the column bench's dark frame reads 0.18 mV
-lower than the model bench's, whose frames come from PWL sources rather than the
-sequencer. In low gain the column's dark frame reads 1.6 mV, which the model, with
-the high-gain offset in both ranges, leaves out.
+The largest difference is 0.10% of the low-gain range's largest reading (0.07% in
+high gain), against at most 1% (``behavioural_agreement``). The dark offset, most
+of it the read path's own, is the same in both ranges within 0.05 mV, so the model's
+high-gain offset serves the low gain as well.
