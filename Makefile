@@ -65,9 +65,9 @@ build/.deps: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	@touch $@
 
-# signoff prints nothing until the run ends, about 2.5 minutes later.
+# signoff prints nothing until the run ends, about 3 minutes later.
 column: build deps
-	@echo "column bench at tt_3v3_27c, about 2.5 minutes"
+	@echo "column bench at tt_3v3_27c, about 3 minutes"
 	signoff sim signoff/readout.toml column --corner tt_3v3_27c --samples 0
 	$(PYTHON) -m readout.plot $(COLUMN_RUN)/column.txt build/column_frames.png
 	@echo "plot: build/column_frames.png"

@@ -419,7 +419,7 @@ seeds of the node run, each seed with its own node capacitance and follower
 transfer, with the spread of the reset level over eight seeds of the reset
 run and the holds' MIM figure added in quadrature. It gives 0.053% at tt
 where the column bench measures 0.044% over 30 samples (hg_gain_sigma
-above), a ratio of 1.22 (cg_sigma_to_column, model bench at tt). Most of it
+above), a ratio of 1.20 (cg_sigma_to_column, model bench at tt). Most of it
 is the node's own capacitance, which the devices' width and length mismatch
 sets (doc/design_notes.rst, Model).
 Before the reset released on an edge of its own, the column's spread was
