@@ -31,6 +31,7 @@ SOURCES = {
     "fowler": "extracted tile, other blocks schematic",
     "ramp": "extracted tile, other blocks schematic",
     "noise": "extracted tile, other blocks schematic",
+    "capture": "extracted tile, other blocks schematic",
     "loop": "schematic",
     "model": "model, from block runs on the extracted tile",
     "logic": "RTL",

@@ -476,7 +476,10 @@ These were not run, or not in full:
   CI, on the design of that record.
 - The interface, drift and column-line runs are made by ``make interface``,
   ``make drift`` and ``make column-line``, outside CI, on the revisions that
-  their tables name.
+  their tables name. The interface and column-line runs predate the 87-tick
+  row and were not run again on it.
+- The capture run times the first reset sample alone. The read noise of the
+  Fowler modes keeps its residual, 0.23 e-, for every reset sample.
 - The power-up order rests on the schematics, not on a run, and the noise of
   vdd and vddd was not simulated. The noise that vrst and the detector common
   may carry is an analysis, because the noise bench has no sensitivity for them.

@@ -64,8 +64,8 @@ def test_modes_table_from_the_rtl_and_the_noise_bench(monkeypatch):
     monkeypatch.setattr(sweeps, "read_noise_sweep", lambda found, timing: [(24e-6, [10.1, 8.0, 6.4, 5.6], 1.2, 0.5)])
     lines = datasheet.modes(datasheet.mode_noise("run"))
     rows = [line.split() for line in lines if line[:1].isdigit()]
-    assert [row[:5] for row in rows] == [["0", "1", "78", "39", "100.0"], ["1", "2", "114", "57", "50.0"],
-                                        ["2", "4", "186", "93", "25.0"], ["3", "8", "330", "165", "12.5"]]
+    assert [row[:5] for row in rows] == [["0", "1", "87", "43.5", "100.0"], ["1", "2", "123", "61.5", "50.0"],
+                                        ["2", "4", "195", "97.5", "25.0"], ["3", "8", "339", "169.5", "12.5"]]
     assert rows[0][5:7] == ["10.20", "(noise"] and rows[1][5:7] == ["8.00", "(model)"]
     assert rows[3][5] == "5.70" and rows[3][-1] == "5.60"
 

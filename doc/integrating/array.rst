@@ -67,22 +67,22 @@ value is set by the pixel, not by the logic (the parameter is a 32-bit
 integer). Three things limit it:
 
 * Dark leakage of the integration node. The readout's own leakage, with the
-  node at its reset pedestal, simulates at 340 to 500 e-/s from -40 C to
-  27 C and 34 to 36 ke-/s at 85 C (table below). At 100 ms this adds a dark
-  signal of at most 50 e- at room temperature and 3.4 ke- (28 mV at the
+  node at its reset pedestal, simulates at 365 to 522 e-/s from -40 C to
+  27 C and 37 to 40 ke-/s at 85 C (table below). At 100 ms this adds a dark
+  signal of at most 52 e- at room temperature and 4.0 ke- (33 mV at the
   output) at 85 C, and the dark signal's own shot noise, about 7 e- and
-  58 e- rms. The detector's dark current adds to both.
+  63 e- rms. The detector's dark current adds to both.
 * Full well. The simulated leakage alone fills the high-gain well (58 ke-,
   model) in about 2 minutes at 27 C but in under 2 s at 85 C, so a 100 ms
-  integration at 85 C spends about 6% of the high-gain well on the
+  integration at 85 C spends about 7% of the high-gain well on the
   readout's own dark signal.
 * Read noise. In CDS the follower's 1/f noise cancels less as the two
   samples move apart, and the shot noise of the node's currents grows with
   the square root of the integration time. At ss and 85 C the model gives
-  14.3 e- rms at 1 ms in plain CDS, against 10.2 e- at the default 24 us,
-  and 76.9 e- at 100 ms, where the node currents dominate. Fowler-N averages
+  14.4 e- rms at 1 ms in plain CDS, against 10.2 e- at the default 24 us,
+  and 78.7 e- at 100 ms, where the node currents dominate. Fowler-N averages
   the white and 1/f parts but not the node currents' shot noise, so Fowler-8
-  gains 3.4 e- at 1 ms and almost nothing at 100 ms (table below).
+  gains 3.3 e- at 1 ms and almost nothing at 100 ms (table below).
 
 A slower clock also lengthens the integration, but it stretches every step of
 the row, reads included, and lowers the pixel rate with it.
@@ -101,13 +101,13 @@ detector's own dark current at the same bias is given beside them (1 aA at
 27 C, 6.2 e-/s, and 11 ke-/s at 85 C), and a real detector's must be added.
 
 The figure is the current that holds the node of pixel (1,1) at its reset
-pedestal, 29.4 mV above vrst as in the column bench at tt, and at the same
-level at every corner (the column bench's own pedestal is 25.1 mV at ss and
-33.2 mV at ff). We measure it at
+pedestal, 31.5 mV above vrst as in the column bench at tt, and at the same
+level at every corner (the column bench's own pedestal is 26.9 mV at ss and
+35.6 mV at ff, whole run of 2252d79). We measure it at
 the operating point because ngspice's transient does not resolve a few
 attoamperes on a floating node at the project's tolerances. A known 10 aA
 injected onto the floating node showed in its 10 ms drift as 15% of its
-value at -40 C, 59% at 27 C and 92% at 85 C. The bench still lets a second
+value at -40 C, 74% at 27 C and 92% at 85 C. The bench still lets a second
 copy of the tile float for 10 ms after its own reset release, and where the
 drift is large enough to resolve (85 C) the floating node and the held
 leakage at the same level agree within 15%. The leakage does not change
@@ -116,8 +116,8 @@ when gmin is set 1000 times below the configured 1e-18 S.
 At 27 C and below, most of the simulated leakage is not leakage. The kit's PSP model
 adds a fixed 1e-15 S from drain to source in every transistor, whatever the
 simulator's gmin, and the reset and range PMOS each put it between the node
-and a level 29.4 mV below. That is 367 e-/s, and taken off it leaves about
--28 e-/s at -40 C (the node charges slightly) and 50 to 130 e-/s at 27 C.
+and a level 31.5 mV below. That is 393 e-/s, and taken off it leaves about
+-28 e-/s at -40 C (the node charges slightly) and 57 to 129 e-/s at 27 C.
 At 85 C it is 1% of the leakage. The figures for long integrations above
 keep the share in, so they are pessimistic below 85 C. Both the share and
 the junction leakage grow with the pedestal, so a smaller reset pedestal

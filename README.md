@@ -43,8 +43,9 @@ column and the schematic CDS stage, precharge and buffer, and compares it
 with a short run of the whole column. The behavioural bench runs the
 SystemVerilog model of the column beside the whole column at tt. The logic
 and flow benches run the sequencer's RTL and its routed layout. Both
-configurations end `SIGNOFF PASS` (`make test` on revision 317477c, 28
-minutes on 8 cores). signoff/pending holds five open items of
+configurations end `SIGNOFF PASS` (`signoff run signoff/readout.toml` on
+revision 2252d79, 29 minutes on 8 cores, and `signoff run signoff/tile.toml`
+on 9ac145f, whose tile is the same). signoff/pending holds five open items of
 the project's own: the column bench's run time (doc/design_notes.rst,
 Benches), the tile's extraction guard band, the Activ and GatPoly fill
 exclusion, which signoff's extraction cannot read (doc/design_notes.rst,
@@ -397,8 +398,8 @@ must supply and what it can expect, each from a run outside CI. In short
 | Output | 5 to 20 pF beyond the 50 ohm of package and board (phase margin 70.5 deg at 20 pF, schematic); valid for sampling from 3.5 us after a select rises to 50 ns before it falls | `make interface` |
 | Supply current | vdd 75.7 uA typical, 76.6 uA worst; vddd 0.02 to 0.08 uA | column bench |
 | Integration time | INTEGRATE_TICKS from 1 tick to 200,000 ticks (100 ms) and beyond, fixed at synthesis | Icarus, tests/test_sequencer.py |
-| Dark leakage of the node | 416 to 497 e-/s at 27 C and 34 to 36 ke-/s at 85 C, most of it below 85 C the PSP model's fixed drain-source conductance | `make drift` |
-| Read noise at long integration | 14.3 e- at 1 ms and 76.9 e- at 100 ms in plain CDS, 10.9 and 76.4 e- at Fowler-8 (model, ss and 85 C) | `make drift` |
+| Dark leakage of the node | 450 to 522 e-/s at 27 C and 36.6 to 39.6 ke-/s at 85 C, most of it below 85 C the PSP model's fixed drain-source conductance | `make drift` on 46bd107 |
+| Read noise at long integration | 14.4 e- at 1 ms and 78.7 e- at 100 ms in plain CDS, 11.1 and 78.2 e- at Fowler-8 (model, ss and 85 C, noise shares of the whole run of 2252d79) | `make drift` on 46bd107 |
 | Rows on one column line | 768 at 100 kHz with both gains within 0.5% of the 16-row column | `make column-line` on fcf9d56 |
 
 The datasheet for a chip team that integrates the column is doc/datasheet.rst.
