@@ -432,7 +432,7 @@ with numpy, scipy, pytest and matplotlib, and make.
 | `make behavioural-parameters` | writes model/column_parameters.svh, the behavioural model's tables and figures at the three corners, from the model and noise benches of the last whole run, and the trimmed records it read to tests/cases/behavioural_run (about ten seconds) |
 | `make model-reference` | reruns the model bench at typical and writes model/typical.json, the range ratio that the stretch row holds the other corners to |
 | `make pytest` | the Python and view tests alone (tests/, about a minute) |
-| `make test` | what CI runs: builds the sequencer and the tile, runs pytest, then `signoff run` on every configuration in signoff/ (28 to 30 minutes on 8 cores; pytest prints its dots, then the open items, then signoff prints one line for each group of checks as it ends, the spec and faults groups after about 15 and 10 minutes) |
+| `make test` | what CI runs: builds the sequencer and the tile, runs pytest, then `signoff run` on every configuration in signoff/ (the readout configuration alone 29 minutes on 8 cores on 2252d79; pytest prints its dots, then the open items, then signoff prints one line for each group of checks as it ends, the spec and faults groups after about 16 and 13 minutes) |
 | `signoff sim signoff/readout.toml BENCH --corner tt_3v3_27c` | one bench at one corner while designing |
 
 ![Column output over the six frames](doc/column_frames.png)
